@@ -1,0 +1,49 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := bootstrap_switch gate_booster cdac comparator fida fir_network
+NETLISTS := $(patsubst %,build/spice/%.spice,$(LEAVES))
+
+.PHONY: all netlists controller headroom test signoff clean
+
+all: netlists controller
+
+# LEAF NETLISTS
+netlists: $(NETLISTS)
+
+build/spice/fir_network.spice: xschem/bootstrap_switch.sch xschem/gate_booster.sch
+
+build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/spice $(HOME)/.xschem
+	@rm -f $@
+	# xschem exits non-zero on clean netlists too, so the netlist itself is checked
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' \
+		-o ../build/spice -N $*.spice $*.sch > ../build/spice/$*.log 2>&1 || true
+	# the top cell comes out as a commented testbench; make it a real subcircuit
+	sed -i -E 's/^\*\*(\.subckt|\.ends)/\1/' $@
+	grep -q -E '^\.subckt $* ' $@ || { cat build/spice/$*.log; rm -f $@; exit 1; }
+	! grep -i -E 'error|not found|cannot' build/spice/$*.log
+
+# CONTROLLER
+controller: build/spice/sar_controller.spice
+
+build/spice/sar_controller.spice: rtl/sar_controller.sv synth/sar_controller.tcl synth/netlist.py
+	@mkdir -p build/spice build/controller
+	TMPDIR=/tmp yosys -q -l build/controller/yosys.log -c synth/sar_controller.tcl
+
+# HEADROOM TABLE
+headroom: doc/headroom.rst
+
+doc/headroom.rst: benches/headroom.sp nsadc/headroom.py nsadc/kit.py
+	python3 -m nsadc.headroom $@
+
+# CHECKS
+test: all
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run signoff/nsadc.toml -j 5
+
+clean:
+	rm -rf build

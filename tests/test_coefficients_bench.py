@@ -1,0 +1,127 @@
+import math
+
+import numpy as np
+import pytest
+
+from nsadc import coefficients_bench as bench
+
+
+def residue_run(vres, gain, tap1, tap2, offset=0.0, cres1_offset=0.0):
+    return {
+        "vres": vres + offset,
+        "cres1_before": cres1_offset,
+        "cres1_after": cres1_offset + gain * (vres + offset),
+        "vx1": tap1 * (vres + offset) + 3e-4,
+        "vx2": -tap2 * (vres + offset) - 2e-4,
+    }
+
+
+def test_taps_known_answer_with_offsets():
+    runs = {"pos": residue_run(1.5e-3, 16.0, 1.955, 1.0, offset=2e-4, cres1_offset=1e-3),
+            "neg": residue_run(-1.5e-3, 16.0, 1.955, 1.0, offset=2e-4, cres1_offset=1e-3)}
+    result = bench.taps(runs)
+    assert result["gain"] == pytest.approx(16.0)
+    assert result["g_beta1"] == pytest.approx(1.955)
+    assert result["g_beta2_gamma"] == pytest.approx(1.0)
+
+
+def test_straight_cd_gives_a_negative_second_tap():
+    runs = {"pos": residue_run(1.5e-3, 16.0, 1.955, -1.0), "neg": residue_run(-1.5e-3, 16.0, 1.955, -1.0)}
+    assert bench.taps(runs)["g_beta2_gamma"] == pytest.approx(-1.0)
+
+
+def test_swapped_polarities_give_the_same_taps():
+    pos, neg = residue_run(1.5e-3, 16.0, 1.9, 0.97), residue_run(-1.5e-3, 16.0, 1.9, 0.97)
+    assert bench.taps({"pos": pos, "neg": neg}) == pytest.approx(bench.taps({"pos": neg, "neg": pos}))
+
+
+def test_missing_or_garbled_run_raises():
+    pos = residue_run(1.5e-3, 16.0, 1.9, 1.0)
+    with pytest.raises(KeyError):
+        bench.taps({"pos": pos})
+    broken = dict(pos, vx2=math.nan)
+    with pytest.raises(ValueError):
+        bench.taps({"pos": pos, "neg": dict(broken, vres=-1.5e-3)})
+    with pytest.raises(ValueError):
+        bench.slope(1.0, 2.0, 1e-3, 1e-3)
+    with pytest.raises(ValueError):
+        bench.slope("1.0", 2.0, 1e-3, -1e-3)
+
+
+def test_gain_from_two_conversions_cancels_the_fida_offset():
+    offset = 3e-4
+    first = {"vres": 2e-3, "cres1_before": 1e-4, "cres1_after": 1e-4 + 15.0 * (2e-3 + offset)}
+    second = {"vres": -2e-3, "cres1_before": -3e-4, "cres1_after": -3e-4 + 15.0 * (-2e-3 + offset)}
+    assert bench.gain(first, second) == pytest.approx(15.0)
+    assert bench.gain(second, first) == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("tau0", [0.8, 3.0, 11.0])
+def test_fit_tau0_recovers_a_log_law(tau0):
+    times = np.array(bench.GAIN_TIMES_NS, dtype=float)
+    gains = 5.5 * np.log1p(times / tau0)
+    amplitude, fitted = bench.fit_tau0(times, gains)
+    assert fitted == pytest.approx(tau0, rel=1e-3)
+    assert amplitude == pytest.approx(5.5, rel=1e-3)
+
+
+def test_fit_tau0_rejects_bad_input():
+    with pytest.raises(ValueError):
+        bench.fit_tau0([2, 4, 6], [1, 2, 3])
+    with pytest.raises(ValueError):
+        bench.fit_tau0([2, 4, 6, 10], [1, 2, math.nan, 4])
+    with pytest.raises(ValueError):
+        bench.fit_tau0([2, 4, 6, 10], [4, 3, 2, 1])
+
+
+def test_droop_refers_the_early_part_past_ph5():
+    # 1 mV lost before ph5, which scales by 0.75, then 2 mV after it
+    assert bench.droop(0.9, 0.899, 0.75 * 0.899, 0.75 * 0.899 - 0.002) == pytest.approx(-0.00275)
+    assert bench.droop(-0.9, -0.899, -0.75 * 0.899, -0.75 * 0.899 + 0.002) == pytest.approx(0.00275)
+    with pytest.raises(ValueError):
+        bench.droop(0.0, 0.0, 0.0, 0.0)
+
+
+def test_harmonics_of_a_known_polynomial():
+    levels = np.linspace(-0.9, 0.9, 9)
+    amplitude = 0.891
+    # y = x + a2 x^2 + a3 x^3: HD2 = a2 A / 2, HD3 = a3 A^2 / 4 over (1 + 3/4 a3 A^2)
+    a2, a3 = 1e-3, -4e-3
+    outputs = levels + a2 * levels ** 2 + a3 * levels ** 3
+    hd2, hd3 = bench.harmonics(levels, outputs, amplitude)
+    fundamental = 1 + 0.75 * a3 * amplitude ** 2
+    assert hd2 == pytest.approx(20 * math.log10(a2 * amplitude / 2 / fundamental), abs=0.01)
+    assert hd3 == pytest.approx(20 * math.log10(abs(a3) * amplitude ** 2 / 4 / fundamental), abs=0.01)
+
+
+def test_harmonics_of_a_straight_line_are_negligible():
+    levels = np.linspace(-0.9, 0.9, 9)
+    hd2, hd3 = bench.harmonics(levels, 0.74 * levels + 1e-4, 0.891)
+    assert hd2 < -200 and hd3 < -200
+
+
+def test_harmonics_rejects_bad_input():
+    levels = np.linspace(-0.9, 0.9, 9)
+    with pytest.raises(ValueError):
+        bench.harmonics(levels[:5], levels[:5], 0.5)
+    with pytest.raises(ValueError):
+        bench.harmonics(levels, np.where(levels > 0.5, np.nan, levels), 0.5)
+    with pytest.raises(ValueError):
+        bench.harmonics(levels, levels, 1.2)
+
+
+def test_trim_bits():
+    assert bench.trim_bits(0) == [0, 0, 0, 0]
+    assert bench.trim_bits(5) == [0, 1, 0, 1]
+    assert bench.trim_bits(12) == [1, 1, 0, 0]
+    for bad in (-1, 16, 3.0, True):
+        with pytest.raises(ValueError):
+            bench.trim_bits(bad)
+
+
+def test_input_levels_change_mid_conversion():
+    text = bench._input_pwl([2e-3, 0.0], "+")
+    change = bench.at_ns(0, 10.0)
+    assert text.startswith("pwl(0.0000n {0.5+polarity*0.001}")
+    assert f"{change:.4f}n {{0.5+polarity*0.001}}" in text
+    assert f"{change + 0.1:.4f}n {{0.5+polarity*0}}" in text

@@ -1,0 +1,39 @@
+import os
+
+import pytest
+
+from nsadc import runtimes
+
+
+def make_run(spec, bench, run, seconds):
+    folder = spec / bench / run
+    folder.mkdir(parents=True)
+    command = folder / "command.log.cmd"
+    log = folder / "command.log"
+    command.write_text("cmd")
+    log.write_text("log")
+    os.utime(command, (1000.0, 1000.0))
+    os.utime(log, (1000.0 + seconds, 1000.0 + seconds))
+
+
+def test_durations_known_answer(tmp_path):
+    make_run(tmp_path, "convert", "typ", 1500)
+    make_run(tmp_path, "fida", "typ_sample_1", 90)
+    table = runtimes.durations(tmp_path)
+    assert table == {"convert": {"typ": 1500}, "fida": {"typ_sample_1": 90}}
+    assert "25.0" in runtimes.render(table, "here")
+
+
+def test_missing_log_or_empty_folder_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        runtimes.durations(tmp_path)
+    make_run(tmp_path, "convert", "typ", 10)
+    (tmp_path / "convert" / "typ" / "command.log").unlink()
+    with pytest.raises(FileNotFoundError):
+        runtimes.durations(tmp_path)
+
+
+def test_log_older_than_command_fails(tmp_path):
+    make_run(tmp_path, "convert", "typ", -5)
+    with pytest.raises(ValueError):
+        runtimes.durations(tmp_path)
