@@ -43,7 +43,7 @@ test: all
 	python3 -m pytest -q tests
 
 signoff: all
-	signoff run signoff/nsadc.toml -j 5
+	signoff run signoff/nsadc.toml -j $$(nproc)
 
 clean:
 	rm -rf build

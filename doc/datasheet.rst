@@ -103,3 +103,17 @@ Trim
 TRIM[3:0] sets the FIDA reservoir, so it scales both feedback taps together. The code for a
 part is the one that minimises the larger of the errors of G * beta1 against 1.949 and
 G * beta2 * gamma against 1. The benches pick it per corner with the same search.
+
+Conversion
+----------
+
+.. figure:: figures/conversion.png
+
+   Differential top-plate voltage through one conversion at typical (the seventh after reset
+   release, input near +0.85 FS), and its common mode below. Drawn by ``python3 -m nsadc.plots``
+   from the converter bench of the sign-off run of 2026-12-19, the last complete conversion
+   before that run stopped.
+
+The top plates track the input until slot 2.5. In ph5 the two taps move them to about 0.74 of
+the input plus the shaped error of the last two conversions. The decisions from slot 4 walk
+them towards zero, and the residue left after slot 15 is what the FIDA amplifies in ph4.

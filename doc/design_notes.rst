@@ -25,7 +25,8 @@ Comparator
   latch. NMOS pull-downs with a cross-coupled keeper recovered it (1.40 to 1.26 ns on an
   ideal-input deck). The cell in the tree keeps the NOR latch and meets the row at 1.27 ns.
 
-- In the first converter run at typical the comparator decided five times in 132 strobes
+- In the first converter run at typical (with a 1 fF shunt on every node, see Controller)
+  the comparator decided five times in 132 strobes
   against inputs between -0.24 and -0.86 mV, always towards "TOPP above TOPN". The cell is
   symmetric, the top-plate common mode was 0.487 V, and CMPP and CMPN each drive one gate
   input of the controller, so the cause of this offset of about 0.7 mV is not found yet. It
@@ -68,6 +69,12 @@ Controller
   (gear, no shunt) the converter runs through at about 0.27 s of CPU per ns of simulated
   time, and its STF agrees with the coefficients bench. reltol = 1e-4 also runs through, at
   twice the CPU time.
+- With those tolerances the converter bench still stops with 'timestep too small' at the
+  extreme corners, at 322 ns at slow_cold and 590 ns at fast_hot (both in the first
+  conversion). Three variants were run to 700 ns at each corner: reltol 5e-4, vntol 0.1 mV
+  with abstol 1 nA, and a 0.01 fF shunt. All three pass 700 ns at fast_hot and all three stop
+  at slow_cold, between 384 and 443 ns. This is open, and the converter rows at those two
+  corners stay on the pending list.
 - The clock of the SAR register and of the output register is gated by latch-based clock
   gates, because 50 flip-flops clocked every cycle drew too much. In the same controller
   deck (with a shunt capacitor on every node, see above) gating cut the supply current from

@@ -1,7 +1,8 @@
 """Datasheet figures from the waveform file of a convert bench run.
 
 Usage: python3 -m nsadc.plots RUN_FOLDER OUT_FOLDER
-RUN_FOLDER holds convert.dat, as the convert bench leaves it in its signoff run folder.
+RUN_FOLDER holds convert.dat, as the convert bench leaves it in its signoff run folder. The
+last complete conversion in it is drawn.
 """
 import sys
 from pathlib import Path
@@ -64,7 +65,12 @@ def main(argv):
     run, out = Path(argv[1]), Path(argv[2])
     time, columns = convert_bench.read_table(run / "convert.dat")
     out.mkdir(parents=True, exist_ok=True)
-    conversion_figure(time, columns, convert_bench.CONVERSIONS - 1, out / "conversion.png")
+    complete = int((time[-1] * 1e9 - convert_bench.FIRST_CONVERSION_NS) // convert_bench.PERIOD_NS)
+    last = min(complete, convert_bench.CONVERSIONS) - 1
+    if last < 0:
+        raise ValueError("the waveforms hold no complete conversion")
+    conversion_figure(time, columns, last, out / "conversion.png")
+    print(f"conversion {last} drawn")
     return 0
 
 

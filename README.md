@@ -20,6 +20,38 @@ crossed with the CDAC, so the quantizer sees Vx(n) = STF·Vin(n) + Gβ1·Vres(n�
 and the noise transfer is NTF(z) = 1 − Gβ1·z⁻¹ + Gβ2γ·z⁻², with Gβ1 = 1.949 and Gβ2γ = 1 for
 the OSR-8 optimum zeros.
 
+## Results
+
+Figures from the sign-off run of 2026-12-19 (`signoff run signoff/nsadc.toml -j 8` on the first
+commit's tree), schematics with estimated wire loads, no layout yet. Worst corner unless a
+corner is named. Every gate length is read from the document Threshold voltage against gate
+length, and the CPU time of each bench run is in Run time of the benches.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| FIDA gain after trim | 14.5 to 17.5 | 15.56 (slow_cold, code 7) to 15.89 (typ, code 4) | met |
+| FIDA gain after trim, 8 mismatch samples at typ | 14.5 to 17.5 | 15.69 to 15.95 | met |
+| G·β1 after trim | 1.852 to 2.046 | 1.951 to 1.980 | met |
+| G·β2γ after trim | 0.95 to 1.05 | 0.991 to 1.005 | met |
+| G·β1 and G·β2γ, 8 mismatch samples at typ | as above | 1.977 to 1.983, 1.003 to 1.006 | met |
+| comparator decision at 1 mV | 2 ns | 1.28 ns at slow_cold (0.75 typ, 0.58 fast_hot) | met |
+| controller bench and reset test (Icarus, RTL and gate level) | 0 | 0 failures, 0 unknown outputs | met |
+| FIDA gain with one code at every corner (stretch) | 12 to 20 | 14.41 to 15.89 | met |
+| sampling, ph5 and hold HD2 at -1 dBFS (own row) | -85 dBc | -93.4 dBc | met |
+| sampling, ph5 and hold HD3 at -1 dBFS (own row) | -85 dBc | -65.5 dBc (fast_hot), -69.4 best | not met |
+| whole converter: track error, residue, start-up, power, loop equation | 1 LSB, 1 LSB, 2, 160 uW, 0.2 LSB | the simulation stops with 'timestep too small' | not met |
+| model agreement, SNDR at OSR 8 and 16, controller flow rows | | not built yet | open |
+
+The whole converter does convert on transistors. A run of all 12 conversions at typical with a
+1 fF shunt capacitor on every node (ngspice cshunt) resolved every conversion (largest residue
+0.60 LSB), needed no start-up conversion and drew 86 uW, but that shunt also enlarges every
+FIR unit by 16 % through the node inside the kit's MIM model, so it is no figure of this
+design. Without the shunt the converter bench stops at 3.09 us of 5 us at typical, after about
+0.27 s of CPU per ns of simulated time, and within the first conversion at slow_cold and
+fast_hot. The design notes
+(Design failures and their fixes, Controller) list what was tried. Everything not met is in
+`signoff/pending` with its reason, and CI prints it.
+
 ## Set-up and use
 
 On a fresh machine of this project's kind (IHP SG13G2 in `$PDK_ROOT`, ngspice, xschem, Yosys,
