@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := bootstrap_switch gate_booster cdac comparator fida fir_network
 NETLISTS := $(patsubst %,build/spice/%.spice,$(LEAVES))
 
-.PHONY: all netlists controller headroom test signoff clean
+.PHONY: all netlists controller headroom deps test signoff clean
 
 all: netlists controller
 
@@ -14,13 +14,13 @@ netlists: $(NETLISTS)
 
 build/spice/fir_network.spice: xschem/bootstrap_switch.sch xschem/gate_booster.sch
 
+# xschem exits non-zero on clean netlists too, so the netlist itself is checked. It also
+# writes the top cell as a commented testbench, which is turned into a real subcircuit.
 build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/spice $(HOME)/.xschem
 	@rm -f $@
-	# xschem exits non-zero on clean netlists too, so the netlist itself is checked
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' \
 		-o ../build/spice -N $*.spice $*.sch > ../build/spice/$*.log 2>&1 || true
-	# the top cell comes out as a commented testbench; make it a real subcircuit
 	sed -i -E 's/^\*\*(\.subckt|\.ends)/\1/' $@
 	grep -q -E '^\.subckt $* ' $@ || { cat build/spice/$*.log; rm -f $@; exit 1; }
 	! grep -i -E 'error|not found|cannot' build/spice/$*.log
@@ -39,7 +39,10 @@ doc/headroom.rst: benches/headroom.sp nsadc/headroom.py nsadc/kit.py
 	python3 -m nsadc.headroom $@
 
 # CHECKS
-test: all
+deps:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
+test: deps all
 	python3 -m pytest -q tests
 
 signoff: all

@@ -73,8 +73,13 @@ Controller
   extreme corners, at 322 ns at slow_cold and 590 ns at fast_hot (both in the first
   conversion). Three variants were run to 700 ns at each corner: reltol 5e-4, vntol 0.1 mV
   with abstol 1 nA, and a 0.01 fF shunt. All three pass 700 ns at fast_hot and all three stop
-  at slow_cold, between 384 and 443 ns. This is open, and the converter rows at those two
-  corners stay on the pending list.
+  at slow_cold, between 384 and 443 ns. Over the whole 5 us at typ, vntol 10 uV with
+  abstol 0.1 nA stopped at 3.09 us and trap stopped at 900 ns, while reltol 5e-4 and vntol
+  0.1 mV with abstol 1 nA both ran through. The bench now uses the latter (0.05 LSB of
+  voltage tolerance). The two that ran through left residues that differ by up to 0.8 LSB
+  (largest 0.99 and 1.13 LSB), because decisions near the comparator threshold depend on
+  the numerical error, so the residue row has little margin at typ. slow_cold is open, and
+  the converter rows at that corner stay on the pending list.
 - The clock of the SAR register and of the output register is gated by latch-based clock
   gates, because 50 flip-flops clocked every cycle drew too much. In the same controller
   deck (with a shunt capacitor on every node, see above) gating cut the supply current from

@@ -84,7 +84,7 @@ def deck(corner: dict, code: int) -> str:
     lines += [f"cdout{bit} dout{bit} 0 10f" for bit in range(10, -1, -1)]
     lines += [
         "",
-        ".options method=gear vntol=1e-5 abstol=1e-10 klu",
+        ".options method=gear vntol=1e-4 abstol=1e-9 klu",
         ".save " + " ".join(PROBES),
         f".tran 1n {STOP_NS}n uic",
         ".control",

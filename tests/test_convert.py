@@ -37,7 +37,7 @@ def test_ideal_code_scale_and_sign():
 
 
 def shaped_codes(vin):
-    """Codes of an ideal second-order loop with the plan's coefficients."""
+    """Codes of an ideal second-order loop with the target coefficients."""
     codes, residues = [], [0.0, 0.0]
     for value in vin:
         vx = STF * value / LSB + 1.949 * residues[-1] - 1.0 * residues[-2]

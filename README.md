@@ -39,17 +39,19 @@ length, and the CPU time of each bench run is in Run time of the benches.
 | FIDA gain with one code at every corner (stretch) | 12 to 20 | 14.41 to 15.89 | met |
 | sampling, ph5 and hold HD2 at -1 dBFS (own row) | -85 dBc | -93.4 dBc | met |
 | sampling, ph5 and hold HD3 at -1 dBFS (own row) | -85 dBc | -65.5 dBc (fast_hot), -69.4 best | not met |
-| whole converter: track error, residue, start-up, power, loop equation | 1 LSB, 1 LSB, 2, 160 uW, 0.2 LSB | the simulation stops with 'timestep too small' | not met |
+| whole converter at typ: track error over 8 conversions | 1 LSB | 0.51 LSB | met |
+| whole converter at typ: largest residue, start-up, power | 1 LSB, 2, 160 uW | 0.99 LSB, 0 conversions, 78 uW | met |
+| whole converter at slow_cold and fast_hot | as above | the simulation stops with 'timestep too small' at slow_cold | not met |
+| loop equation after ph5 (own row) | 0.2 LSB | 0.49 LSB at typ | not met |
 | model agreement, SNDR at OSR 8 and 16, controller flow rows | | not built yet | open |
 
-The whole converter does convert on transistors. A run of all 12 conversions at typical with a
-1 fF shunt capacitor on every node (ngspice cshunt) resolved every conversion (largest residue
-0.60 LSB), needed no start-up conversion and drew 86 uW, but that shunt also enlarges every
-FIR unit by 16 % through the node inside the kit's MIM model, so it is no figure of this
-design. Without the shunt the converter bench stops at 3.09 us of 5 us at typical, after about
-0.27 s of CPU per ns of simulated time, and within the first conversion at slow_cold and
-fast_hot. The design notes
-(Design failures and their fixes, Controller) list what was tried. Everything not met is in
+The whole-converter figures at typ come from a run of the converter bench's own deck with
+the bench's present simulator tolerances (vntol 0.1 mV, abstol 1 nA, gear), made on the same
+machine after the sign-off run above. ngspice is deterministic, and CI runs that deck again.
+With tighter tolerances the same deck stopped with 'timestep too small', and a 1 fF shunt on
+every node, which ran through, enlarges every FIR unit by 16 % through the node inside the
+kit's MIM model, so those runs give no figures of this design. The design notes (Design
+failures and their fixes, Controller) list what was tried. Everything not met is in
 `signoff/pending` with its reason, and CI prints it.
 
 ## Set-up and use
@@ -59,7 +61,7 @@ Icarus Verilog and signoff on the path), two commands do all set-up:
 
 ```
 bash .ci/run          # main job: builds everything, runs the tests, then signoff on the whole converter
-make test             # the tests alone (builds the netlists and the controller first)
+make test             # the tests alone (installs the Python packages, builds netlists and controller)
 ```
 
 `.ci/run` installs what it uses (Debian packages that are missing, and the Python packages of
