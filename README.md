@@ -41,7 +41,7 @@ length, and the CPU time of each bench run is in Run time of the benches.
 | sampling, ph5 and hold HD3 at -1 dBFS (own row) | -85 dBc | -65.5 dBc (fast_hot), -69.4 best | not met |
 | whole converter at typ: track error over 8 conversions | 1 LSB | 0.51 LSB | met |
 | whole converter at typ: largest residue, start-up, power | 1 LSB, 2, 160 uW | 0.99 LSB, 0 conversions, 78 uW | met |
-| whole converter at slow_cold and fast_hot | as above | the simulation stops with 'timestep too small' at slow_cold | not met |
+| whole converter at slow_cold and fast_hot | as above | the simulation stops with 'timestep too small' (403 ns, 1.79 us) | not met |
 | loop equation after ph5 (own row) | 0.2 LSB | 0.49 LSB at typ | not met |
 | model agreement, SNDR at OSR 8 and 16, controller flow rows | | not built yet | open |
 
