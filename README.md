@@ -66,7 +66,9 @@ make test             # the tests alone (installs the Python packages, builds ne
 
 `.ci/run` installs what it uses (Debian packages that are missing, and the Python packages of
 requirements.txt), then runs `make test` and `signoff run signoff/nsadc.toml`, and prints
-`signoff/pending`. While designing, one bench at one corner runs as
+`signoff/pending`. A clean-clone run of `.ci/run` (empty HOME, beside a copy of the shared
+folder) took 2931 s of wall time on 8 cores on 2026-12-20 and ended SIGNOFF OPEN; its converter
+run at typ gave the same codes and figures as the results above. While designing, one bench at one corner runs as
 `signoff sim signoff/nsadc.toml BENCH --corner typ`.
 
 signoff is a tool this project needs: it is the sign-off, and it is installed on the machine,
