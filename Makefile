@@ -2,17 +2,18 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := bootstrap_switch gate_booster cdac comparator fida fir_network
+LEAVES := bootstrap_switch gate_booster top_switch cdac comparator fida fir_network
 NETLISTS := $(patsubst %,build/spice/%.spice,$(LEAVES))
 
-.PHONY: all netlists controller headroom deps test signoff clean
+.PHONY: all netlists controller headroom deps test signoff clean layout figures convergence skewed
 
-all: netlists controller
+all: netlists controller layout
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
 
 build/spice/fir_network.spice: xschem/bootstrap_switch.sch xschem/gate_booster.sch
+build/spice/top_switch.spice: xschem/gate_booster.sch
 
 # xschem exits non-zero on clean netlists too, so the netlist itself is checked. It also
 # writes the top cell as a commented testbench, which is turned into a real subcircuit.
@@ -21,7 +22,7 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@rm -f $@
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' \
 		-o ../build/spice -N $*.spice $*.sch > ../build/spice/$*.log 2>&1 || true
-	sed -i -E 's/^\*\*(\.subckt|\.ends)/\1/' $@
+	sed -i -E 's/^\*\*(\.subckt|\.ends)/\1/; s/^\*\+ /+ /' $@
 	grep -q -E '^\.subckt $* ' $@ || { cat build/spice/$*.log; rm -f $@; exit 1; }
 	! grep -i -E 'error|not found|cannot' build/spice/$*.log
 
@@ -50,3 +51,39 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# RECORDED RUNS
+# Each is minutes to hours of simulation at typical or the skewed corners, so CI does not run them.
+CONVERGENCE := coefficients/own coefficients/half fida/own fida/half \
+	transfer/own transfer/half transfer/tight convert/own convert/reference
+
+convergence: all
+	for run in $(CONVERGENCE); do python3 -m nsadc.convergence run $${run%/*} $${run#*/}; done
+	python3 -m nsadc.convergence table doc/convergence.rst
+
+skewed: all
+	python3 -m nsadc.skewed doc/skewed.rst
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := fida fir_network
+
+layout: $(patsubst %,build/layout/%.gds,$(DRAWN)) build/layout/fir_network.spice
+
+build/layout/%.gds: layout/%.tcl layout/lib.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	! grep -i -E '^error|error parsing' build/layout/$*.log
+	test -s $@
+
+# The bootstrap switches and gate boosters are drawn inside the FIR network, so their wire-load
+# estimates are left out of the netlist that its layout is compared with.
+build/layout/fir_network.spice: build/spice/fir_network.spice
+	@mkdir -p build/layout
+	grep -v -E '^C' $< > $@
+
+figures: doc/figures/fida_layout.png doc/figures/fir_network_layout.png
+
+doc/figures/%_layout.png: build/layout/%.gds layout/picture.py
+	@mkdir -p doc/figures
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@

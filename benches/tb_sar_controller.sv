@@ -2,14 +2,21 @@
 `timescale 1ns/1ps
 module tb_sar_controller;
 
-  localparam real CLK_NS = 20.0;
+  // The table comes from nsadc.timing through macros set by nsadc.logic_bench.
+  localparam real CLK_NS = `CLK_NS;
+  localparam real SLOTS = `SLOTS;
+  localparam real FIRST_DECISION = `FIRST_DECISION_SLOT;
+  localparam real LAST_STROBE_END = `FIRST_DECISION_SLOT + `DECISIONS;
+  localparam real DAC_CLEAR = `DAC_CLEAR_SLOT;
+  localparam real TOLERANCE_NS = 0.001;
   localparam int CONVERSIONS = 12;
+  localparam int PHASES = 10;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic cmpp = 1'b0;
   logic cmpn = 1'b0;
-  logic sample, ph1, ph2, ph3, ph4, ph5, cmpclk, dvalid;
+  logic pht, sample, drive, ph1, ph2, ph3, ph4, ph5, cmpclk, dvalid;
   logic [10:0] pos, neg, dout;
 
   sar_controller dut (.*);
@@ -20,11 +27,24 @@ module tb_sar_controller;
   int unknowns = 0;
   int checks = 0;
 
+  // TIMING TABLE
+  // Rising and falling instants in slots; cmpclk is checked on its own.
+  string names [PHASES] = '{"pht", "sample", "drive", "ph5", "ph1", "ph2", "ph3", "ph4", "dvalid", "cmpclk"};
+  real rises [PHASES] = '{`PHT_RISE, `SAMPLE_RISE, `DRIVE_RISE, `PH5_RISE, `PH1_RISE, `PH2_RISE, `PH3_RISE,
+                          `PH4_RISE, `DVALID_RISE, 0.0};
+  real falls [PHASES] = '{`PHT_FALL, `SAMPLE_FALL, `DRIVE_FALL, `PH5_FALL, `PH1_FALL, `PH2_FALL, `PH3_FALL,
+                          `PH4_FALL, `DVALID_FALL, 0.0};
+  logic reset_high [PHASES] = '{`PHT_RESET, `SAMPLE_RESET, `DRIVE_RESET, `PH5_RESET, `PH1_RESET, `PH2_RESET,
+                                `PH3_RESET, `PH4_RESET, `DVALID_RESET, 1'b0};
+
+  function automatic logic [PHASES-1:0] phase_bits();
+    return {pht, sample, drive, ph5, ph1, ph2, ph3, ph4, dvalid, cmpclk};
+  endfunction
+
   // INPUTS IN LSB AT THE TOP PLATES
   real inputs [CONVERSIONS] = '{0.2, 519.4, -519.4, 100.3, -100.3, 0.6, -0.6, 255.7, -256.7, 7.9, -8.1, 300.2};
   real weights [11] = '{0.5, 1, 2, 4, 8, 8, 16, 32, 64, 128, 256};
   int conversion = -1;
-  real start_ns = 0.0;
 
   // BEHAVIOURAL COMPARATOR ON A REAL-NUMBER CDAC
   function automatic real residue(real vin);
@@ -42,85 +62,212 @@ module tb_sar_controller;
     cmpn = ~cmpp;
   end
 
-  // EXPECTED PHASES
-  function automatic logic in_window(real slot, real low, real high);
-    return slot >= low && slot < high;
-  endfunction
+  // CHECKS
+  task automatic fail(string message);
+    failures++;
+    if (failures < 30) $display("FAIL %0t ns: %s", $time, message);
+  endtask
 
   task automatic expect_bit(string name, logic value, logic expected);
     checks++;
     if (value !== expected) begin
       if (value === 1'bx || value === 1'bz) unknowns++;
-      failures++;
-      if (failures < 20) $display("FAIL %0t ns: %s is %b, expected %b", $time, name, value, expected);
+      fail($sformatf("%s is %b, expected %b", name, value, expected));
     end
   endtask
 
+  task automatic expect_known(string name, logic [32:0] value);
+    checks++;
+    if (^value === 1'bx) begin
+      unknowns++;
+      fail($sformatf("%s is %b", name, value));
+    end
+  endtask
+
+  function automatic logic in_window(real slot, real low, real high);
+    return slot >= low && slot < high;
+  endfunction
+
+  function automatic logic strobe_expected(real slot);
+    return slot >= FIRST_DECISION && slot < LAST_STROBE_END && (slot - $floor(slot)) < 0.5;
+  endfunction
+
   task automatic check_phases(real slot);
-    expect_bit("sample", sample, in_window(slot, 0.0, 2.5));
-    expect_bit("ph5", ph5, in_window(slot, 3.0, 3.5));
-    expect_bit("ph1", ph1, in_window(slot, 4.0, 5.0));
-    expect_bit("ph2", ph2, in_window(slot, 5.5, 7.0));
-    expect_bit("ph3", ph3, in_window(slot, 7.5, 9.0));
-    expect_bit("ph4", ph4, in_window(slot, 16.0, 19.0));
-    expect_bit("dvalid", dvalid, in_window(slot, 19.0, 20.0));
-    expect_bit("cmpclk", cmpclk, slot >= 4.0 && slot < 15.0 && (slot - $floor(slot)) < 0.5);
+    logic [PHASES-1:0] now = phase_bits();
+    for (int p = 0; p < PHASES - 1; p++)
+      expect_bit(names[p], now[PHASES-1-p], in_window(slot, rises[p], falls[p]));
+    expect_bit("cmpclk", cmpclk, strobe_expected(slot));
+    expect_known("pos, neg and dout", {pos, neg, dout});
+    if (slot >= DAC_CLEAR || slot < FIRST_DECISION + 0.5) begin
+      expect_bit("pos cleared", pos === 11'd0, 1'b1);
+      expect_bit("neg cleared", neg === 11'd0, 1'b1);
+    end
   endtask
 
   task automatic check_reset_state();
-    expect_bit("sample", sample, 1'b0);
-    expect_bit("ph1", ph1, 1'b0);
-    expect_bit("ph2", ph2, 1'b0);
-    expect_bit("ph3", ph3, 1'b0);
-    expect_bit("ph4", ph4, 1'b0);
-    expect_bit("ph5", ph5, 1'b0);
-    expect_bit("cmpclk", cmpclk, 1'b0);
-    expect_bit("dvalid", dvalid, 1'b0);
+    logic [PHASES-1:0] now = phase_bits();
+    for (int p = 0; p < PHASES; p++)
+      expect_bit({names[p], " in reset"}, now[PHASES-1-p], reset_high[p]);
     for (int i = 0; i < 11; i++) begin
-      expect_bit($sformatf("pos[%0d]", i), pos[i], 1'b0);
-      expect_bit($sformatf("neg[%0d]", i), neg[i], 1'b0);
-      expect_bit($sformatf("dout[%0d]", i), dout[i], 1'b0);
+      expect_bit($sformatf("pos[%0d] in reset", i), pos[i], 1'b0);
+      expect_bit($sformatf("neg[%0d] in reset", i), neg[i], 1'b0);
+      expect_bit($sformatf("dout[%0d] in reset", i), dout[i], 1'b0);
     end
   endtask
 
+  // EDGE MONITOR
+  // Every edge of every phase must fall on its instant in the table. The phases held
+  // on by reset fall at the first rising edge after release, which opens slot 0.
+  logic running = 1'b0;
+  logic first_slot = 1'b0;
+  realtime start_ns = 0.0;
+  realtime reset_ns = 0.0;
+  logic [PHASES-1:0] last_bits;
+  realtime fall_ns [PHASES];
+  int dvalid_rises = 0;
+  realtime dvalid_rise_ns = 0.0;
+
+  function automatic real slot_of(realtime t);
+    real position = (t - start_ns) / CLK_NS;
+    return position - SLOTS * $floor((position + TOLERANCE_NS / CLK_NS) / SLOTS);
+  endfunction
+
+  function automatic logic at_slot(real slot, real expected);
+    real wrapped = expected >= SLOTS ? expected - SLOTS : expected;
+    real distance = slot - wrapped;
+    return distance < TOLERANCE_NS / CLK_NS && distance > -TOLERANCE_NS / CLK_NS;
+  endfunction
+
+  task automatic check_edge(int p, logic value);
+    real slot = slot_of($realtime);
+    real fraction = slot - $floor(slot + TOLERANCE_NS / CLK_NS);
+    logic on_time;
+    checks++;
+    if (value !== 1'b0 && value !== 1'b1) begin
+      unknowns++;
+      fail($sformatf("%s went to %b", names[p], value));
+      return;
+    end
+    if (p == PHASES - 1)
+      on_time = slot > FIRST_DECISION - TOLERANCE_NS / CLK_NS && slot < LAST_STROBE_END
+                && at_slot(fraction, value ? 0.0 : 0.5);
+    else if (!value && reset_high[p] && at_slot(($realtime - start_ns) / CLK_NS, 0.0) && first_slot)
+      on_time = 1'b1;
+    else
+      on_time = at_slot(slot, value ? rises[p] : falls[p]);
+    if (!on_time) fail($sformatf("%s %s at slot %0.3f", names[p], value ? "rose" : "fell", slot));
+  endtask
+
+  always @(pht or sample or drive or ph5 or ph1 or ph2 or ph3 or ph4 or dvalid or cmpclk) begin
+    logic [PHASES-1:0] now;
+    now = phase_bits();
+    for (int p = 0; p < PHASES; p++)
+      if (now[PHASES-1-p] !== last_bits[PHASES-1-p]) begin
+        if (now[PHASES-1-p] === 1'b0) fall_ns[p] = $realtime;
+        if (running) check_edge(p, now[PHASES-1-p]);
+        if (rst_n === 1'b0 && $realtime - reset_ns > TOLERANCE_NS) fail($sformatf("%s moved in reset", names[p]));
+      end
+    last_bits = now;
+  end
+
+  always @(posedge dvalid) begin
+    dvalid_rises++;
+    dvalid_rise_ns = $realtime;
+  end
+
+  // SWITCH ORDER
+  // The top switch opens before the input switches, and the drivers float from before
+  // the input switches close until after they have opened. Each is judged a moment
+  // after the edge on the recorded fall times, so an edge shared with it fails.
+  task automatic check_order(int earlier, logic expected, string message);
+    realtime edge_ns = $realtime;
+    logic [PHASES-1:0] now;
+    #(TOLERANCE_NS / 2);
+    now = phase_bits();
+    checks++;
+    if (now[PHASES-1-earlier] !== expected || !(fall_ns[earlier] < edge_ns - TOLERANCE_NS / 4))
+      fail(message);
+  endtask
+
+  always @(negedge sample) if (running) check_order(0, 1'b0, "the input switches opened with the top switch on");
+  always @(posedge sample) if (running) check_order(2, 1'b0, "the input switches closed with the drivers on");
+  always @(posedge drive) if (running) check_order(1, 1'b0, "the drivers came on before the input switches opened");
+
+  // GATED CLOCKS IN RESET
+  // A gated clock may finish the pulse that was running when reset came, and must be
+  // still after that.
+  task automatic check_still(string name, logic value);
+    if (rst_n !== 1'b0) return;
+    checks++;
+    if (value === 1'b1 || $realtime - reset_ns > CLK_NS / 2)
+      fail($sformatf("gated clock %s moved to %b in reset", name, value));
+  endtask
+
+  always @(dut.strobe_clock) check_still("strobe_clock", dut.strobe_clock);
+  always @(dut.sar_clock) check_still("sar_clock", dut.sar_clock);
+  always @(dut.load_clock) check_still("load_clock", dut.load_clock);
+
+  // CODES
   task automatic check_code(real vin);
     real left = residue(vin);
     checks++;
-    if (left > 0.5 || left < -0.5) begin
-      failures++;
-      $display("FAIL conversion %0d: residue %f LSB", conversion, left);
-    end
+    if (left > 0.5 || left < -0.5) fail($sformatf("conversion %0d: residue %f LSB", conversion, left));
     checks++;
-    if ((dout === 11'bx) || (vin - (dout - 519.5) > 0.5) || (vin - (dout - 519.5) < -0.5)) begin
-      failures++;
-      $display("FAIL conversion %0d: dout %0d for %f LSB", conversion, dout, vin);
-    end
+    if ((^dout === 1'bx) || (vin - (dout - 519.5) > 0.5) || (vin - (dout - 519.5) < -0.5))
+      fail($sformatf("conversion %0d: dout %0d for %f LSB", conversion, dout, vin));
     for (int i = 0; i < 11; i++) begin
       checks++;
-      if (pos[i] === neg[i]) begin
-        failures++;
-        $display("FAIL conversion %0d: decision %0d pos %b neg %b", conversion, i, pos[i], neg[i]);
-      end
+      if (pos[i] === neg[i]) fail($sformatf("conversion %0d: decision %0d pos %b neg %b", conversion, i, pos[i], neg[i]));
     end
   endtask
 
+  task automatic check_dvalid();
+    checks++;
+    if (dvalid_rises != 1 || !at_slot(slot_of(dvalid_rise_ns), `DVALID_RISE))
+      fail($sformatf("conversion %0d: %0d dvalid pulses, last at slot %0.3f", conversion, dvalid_rises,
+                     slot_of(dvalid_rise_ns)));
+    dvalid_rises = 0;
+  endtask
+
+  // RESET
+  task automatic assert_reset();
+    running = 1'b0;
+    rst_n = 1'b0;
+    reset_ns = $realtime;
+    #1;
+    check_reset_state();
+  endtask
+
+  // Checks run from the falling edge that releases reset, and slot 0 begins half a
+  // CLK later.
+  task automatic release_reset();
+    @(negedge clk);
+    rst_n = 1'b1;
+    start_ns = $realtime + CLK_NS / 2;
+    first_slot = 1'b1;
+    running = 1'b1;
+    #(CLK_NS / 2 + CLK_NS / 4);
+    first_slot = 1'b0;
+  endtask
+
   // CONVERSIONS
-  // Checks fall a quarter slot after each edge, so they never race the clock.
+  // Levels are checked a quarter slot after each edge, so they never race the clock.
   logic [10:0] held_code;
 
   task automatic run_conversions(int count);
-    @(posedge clk);
     held_code = dout;
+    dvalid_rises = 0;
     for (int n = 0; n < count; n++) begin
       conversion++;
       for (int half = 0; half < 40; half++) begin
-        #(CLK_NS / 4);
+        if (n > 0 || half > 0) #(CLK_NS / 4);
         check_phases(half / 2.0 + 0.25);
         if (half < 38) expect_bit("dout held", dout === held_code, 1'b1);
         if (half == 38) begin
           check_code(inputs[conversion]);
           held_code = dout;
         end
+        if (half == 39) check_dvalid();
         #(CLK_NS / 4);
       end
     end
@@ -128,24 +275,18 @@ module tb_sar_controller;
 
   initial begin
     #0.2;
-    rst_n = 1'b0;
-    #1;
-    check_reset_state();
+    assert_reset();
     #(2.5 * CLK_NS);
     check_reset_state();
-    @(negedge clk);
-    rst_n = 1'b1;
+    release_reset();
     run_conversions(6);
 
-    // reset in the middle of a conversion
+    // reset in the middle of a conversion, while CLK is high in a decision slot
     #(7.3 * CLK_NS);
-    rst_n = 1'b0;
-    #1;
-    check_reset_state();
+    assert_reset();
     #(CLK_NS);
     check_reset_state();
-    @(negedge clk);
-    rst_n = 1'b1;
+    release_reset();
     run_conversions(CONVERSIONS - 6);
 
     $display("unknown_outputs = %0d", unknowns);

@@ -1,5 +1,6 @@
-"""Error-feedback coefficients, input transfer and hold droop of the analog core."""
+"""Error-feedback coefficients, trim search and input transfer of the analog core."""
 import math
+import os
 import sys
 
 import numpy as np
@@ -9,30 +10,53 @@ from nsadc import sim, timing, trim
 
 PERIOD_NS = timing.SLOTS * timing.CLK_NS
 START_NS = 40.0
-RESET_NS = (10.0, 30.0)     # ph1, ph2 and ph3 together, once the supplies have settled
+RESET_NS = (10.0, 30.0)     # the controller's reset state, once the supplies have settled
 FULL_SCALE_V = 1.0          # differential peak at the pins, 2.0 Vppd
 VCM = 0.5
 RESIDUE_V = 2e-3            # differential input of the residue conversions
 TRANSFER_V = 0.25           # differential input of the STF and LSB conversions
 STEP_INDEX = 6              # decision of weight 16, toggled for the LSB
-SWEEP_POINTS = 9
-SWEEP_FRACTION = 0.9
-TONE_DBFS = -1.0
 GAIN_TIMES_NS = (2, 4, 6, 10, 15, 20, 30, 40, 50, 60)
 
 CORE = sim.ROOT / "spice" / "nsadc.spice"
+# Both differences are taken as the comparator sees them (TOPN above TOPP for INP above INN),
+# so STF, the LSB, G and both taps come out positive.
 VECTORS = {
-    "tops": "v(xcore.topp)-v(xcore.topn)",
-    "cres1": "v(xcore.xfir.r1p)-v(xcore.xfir.r1n)",
+    "tops": "v(xcore.topn)-v(xcore.topp)",
+    "cres1": "v(xcore.xfir.r1n)-v(xcore.xfir.r1p)",
 }
 SAVES = "save v(xcore.topp) v(xcore.topn) v(xcore.xfir.r1p) v(xcore.xfir.r1n)"
 FIDA_GATES = ["xcore.xfida.gp", "xcore.xfida.gn"]
 DECISION_PINS = [f"POS{i}" for i in range(10, -1, -1)] + [f"NEG{i}" for i in range(10, -1, -1)]
 TRIM_PINS = ["TRIM3", "TRIM2", "TRIM1", "TRIM0"]
-PHASE_PINS = ["SAMPLE", "PH1", "PH2", "PH3", "PH4", "PH5"]
+PHASE_PINS = ["PHT", "SAMPLE", "DRIVE", "PH1", "PH2", "PH3", "PH4", "PH5"]
 
 # A 1 ns step limit moves G and the taps by under 0.1 % against 0.25 ns.
 TRAN = "tran 1n {stop:.3f}n 0 1n uic"
+
+# SIMULATOR OPTIONS
+# Chosen by the convergence run (make convergence). NSADC_TOLERANCE_SCALE multiplies
+# reltol and vntol for that run only. The FIDA's integration needs the 1 ns step limit
+# of TRAN: 5 ns moves G by 1 %, while reltol 1e-3 against 1e-4 moves it by 0.02 %.
+OPTIONS = {"reltol": 1e-3, "vntol": 1e-6}
+SCALE_VARIABLE = "NSADC_TOLERANCE_SCALE"
+
+
+def tolerance_scale() -> float:
+    text = os.environ.get(SCALE_VARIABLE, "1")
+    try:
+        scale = float(text)
+    except ValueError as error:
+        raise ValueError(f"{SCALE_VARIABLE}={text!r} is not a number") from error
+    if not 0 < scale <= 1:
+        raise ValueError(f"{SCALE_VARIABLE}={text!r} must lie in (0, 1]")
+    return scale
+
+
+def options_line(options: dict) -> str:
+    scale = tolerance_scale()
+    return (f".options method=gear reltol={options['reltol'] * scale:.4g} "
+            f"vntol={options['vntol'] * scale:.4g} klu")
 
 
 # TIMING
@@ -108,34 +132,6 @@ def fit_tau0(times_ns, gains) -> tuple:
     return residual(best.x)[1], tau0
 
 
-def droop(vx_sampled: float, vx_before_ph5: float, vx_after_ph5: float, vx_residue: float) -> float:
-    """Top-plate change from the end of sampling to the residue slot, referred past ph5."""
-    _finite([vx_sampled, vx_before_ph5, vx_after_ph5, vx_residue])
-    if abs(vx_before_ph5) < 1e-6:
-        raise ValueError("no signal on the top plates before ph5")
-    sharing = vx_after_ph5 / vx_before_ph5
-    return (vx_before_ph5 - vx_sampled) * sharing + (vx_residue - vx_after_ph5)
-
-
-def harmonics(inputs, outputs, amplitude: float) -> tuple:
-    """HD2 and HD3 in dBc of a tone of AMPLITUDE through the fitted static transfer."""
-    x = np.asarray(inputs, dtype=float)
-    y = np.asarray(outputs, dtype=float)
-    if x.shape != y.shape or x.size < 7 or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise ValueError("need seven or more finite input and output pairs")
-    scale = np.max(np.abs(x))
-    if not 0 < amplitude <= scale:
-        raise ValueError(f"amplitude {amplitude} is outside the measured range")
-    coefficients = np.polynomial.polynomial.polyfit(x / scale, y, 5)
-    angle = 2 * np.pi * np.arange(1024) / 1024
-    wave = np.polynomial.polynomial.polyval(amplitude / scale * np.sin(angle), coefficients)
-    spectrum = np.abs(np.fft.rfft(wave)) / 512
-    if not spectrum[1] > 0:
-        raise ValueError("no fundamental")
-    floor = 1e-15 * spectrum[1]
-    return tuple(20 * math.log10(max(spectrum[k], floor) / spectrum[1]) for k in (2, 3))
-
-
 # DECKS
 
 def _input_pwl(levels, sign: str) -> str:
@@ -150,31 +146,34 @@ def _input_pwl(levels, sign: str) -> str:
     return "pwl(" + " ".join(f"{t:.4f}n {v}" for t, v in points) + ")"
 
 
-def stimulus(levels, code: int, skip=None, step=()) -> str:
+def stimulus(levels, code: int, skip=None, step=(), decisions=None) -> str:
     """Supplies, inputs and controls of the core for len(LEVELS) conversions.
 
     SKIP maps a phase (ph4) to the conversions in which it stays low. STEP lists the
-    windows in which the decision of weight 16 is high. CMPCLK is held low, so the
-    comparator only loads the top plates.
+    windows in which the decision of weight 16 is high. DECISIONS, if given, maps each
+    decision pin (pos6) to its PWL source and replaces STEP. CMPCLK is held low, so the
+    comparator only loads the top plates. The controller's reset state (top switch, ph1
+    and ph3 on) clears the FIR before the first conversion.
     """
     corner = sim.corner()
     vdd, vref = corner["vdd"], corner["vref"]
     skip = skip or {}
     sources = {}
     for pin in PHASE_PINS:
-        phase = "sample" if pin == "SAMPLE" else pin.lower()
+        phase = pin.lower()
         windows = [window for index, window in enumerate(sim.phase_windows(phase, len(levels), START_NS))
                    if index not in skip.get(phase, ())]
-        if phase in ("ph1", "ph2", "ph3"):
+        if phase in timing.RESET_HIGH:
             windows.insert(0, RESET_NS)
         sources[pin.lower()] = sim.pulse_train(windows, vdd) if windows else "0"
     sources["cmpclk"] = "0"
     for pin, bit in zip(TRIM_PINS, trim_bits(code)):
         sources[pin.lower()] = f"{bit * vdd}"
-    stepped = f"pos{STEP_INDEX}"
-    sources[stepped] = sim.pulse_train(step, vdd) if step else "0"
+    if decisions is None:
+        decisions = {f"pos{STEP_INDEX}": sim.pulse_train(step, vdd)} if step else {}
+    sources.update(decisions)
     sources["dac_low"] = "0"
-    dac = [pin.lower() if pin.lower() == stepped else "dac_low" for pin in DECISION_PINS]
+    dac = [pin.lower() if pin.lower() in decisions else "dac_low" for pin in DECISION_PINS]
     pins = [p.lower() for p in PHASE_PINS] + ["cmpclk"] + dac + [p.lower() for p in TRIM_PINS]
 
     # every deck has the same instances in the same order, so that a mismatch sample draws
@@ -210,9 +209,9 @@ def stimulus(levels, code: int, skip=None, step=()) -> str:
     return "\n".join(lines)
 
 
-def deck(title: str, body: str, control: str) -> str:
+def deck(title: str, body: str, control: str, options=None) -> str:
     return (f"* {title}\n{sim.preamble()}.include {CORE}\n"
-            ".options method=gear reltol=1e-4\n.param polarity=1\n\n"
+            f"{options_line(options or OPTIONS)}\n.param polarity=1\n\n"
             f"{body}\n\n.control\n{control}\n.endc\n.end\n")
 
 
@@ -289,67 +288,72 @@ def measure_coefficients(code: int) -> dict:
     return taps(read_runs(output, [name for name, _, _ in measures]))
 
 
-def measure_transfer(code: int) -> dict:
-    """STF (top plates after ph5 over the pin input, FIR holding zero) and the LSB at the top plates.
+def measure_transfer(code: int, options=None) -> dict:
+    """STF and k at the quantizer, and the LSB at the top plates.
 
-    Two conversions of opposite input with ph4 held low; in each, the decision of weight 16
-    is toggled at slot 5.5 and the top-plate step is divided by 16.
+    Four conversions of +-TRANSFER_V with ph4 held low, so the FIR holds zero. The first
+    two share with Cres1 and Cd in ph5 (STF); the last two skip ph5 (k = Cdac/Ctop). In the
+    first two, the decision of weight 16 is set at slot 5.5 and the top-plate step is
+    divided by 16.
     """
     weight = timing.WEIGHTS[STEP_INDEX]
     steps = [(at_ns(k, 5.5), at_ns(k, timing.DAC_CLEAR_SLOT)) for k in (0, 1)]
-    body = stimulus([TRANSFER_V, -TRANSFER_V], code, skip={"ph4": (0, 1)}, step=steps)
-    measures = [(f"{name}_c{k}", "tops", at_ns(k, slot)) for k in (0, 1)
-                for name, slot in (("vx", 5.4), ("vx_step", 6.4))]
-    control = "\n".join([SAVES] + transient(at_ns(1, 6.5), measures))
-    output = sim.run(deck(f"input transfer at trim code {code}", body, control), f"transfer_code{code}")
+    levels = [TRANSFER_V, -TRANSFER_V, TRANSFER_V, -TRANSFER_V]
+    body = stimulus(levels, code, skip={"ph4": range(4), "ph5": (2, 3)}, step=steps)
+    measures = [(f"vx_c{k}", "tops", at_ns(k, 5.4)) for k in range(4)]
+    measures += [(f"vx_step_c{k}", "tops", at_ns(k, 6.4)) for k in (0, 1)]
+    control = "\n".join([SAVES] + transient(at_ns(3, 6.5), measures))
+    output = sim.run(deck(f"input transfer at trim code {code}", body, control, options),
+                     f"transfer_code{code}")
     values = sim.figures(output, [name for name, _, _ in measures])
     stf = slope(values["vx_c0"], values["vx_c1"], TRANSFER_V, -TRANSFER_V)
+    k = slope(values["vx_c2"], values["vx_c3"], TRANSFER_V, -TRANSFER_V)
     lsb_v = sum(values[f"vx_c{k}"] - values[f"vx_step_c{k}"] for k in (0, 1)) / (2 * weight)
     if not lsb_v > 0:
         raise sim.SimulationError(f"decision step of the wrong sign: {lsb_v} V")
-    return {"stf": stf, "lsb_v": lsb_v}
+    if not stf > 0:
+        raise sim.SimulationError(f"input transfer of the wrong sign: STF {stf}")
+    return {"stf": stf, "k": k, "lsb_v": lsb_v}
 
 
-def measure_sweep(code: int) -> dict:
-    """Top plates from sampling to the residue slot for DC inputs across +-0.9 FS, ph4 held low."""
-    levels = list(np.linspace(-SWEEP_FRACTION, SWEEP_FRACTION, SWEEP_POINTS) * FULL_SCALE_V)
-    body = stimulus(levels, code, skip={"ph4": range(len(levels))})
-    slots = {"sampled": 2.6, "before_ph5": 2.95, "after_ph5": 3.9, "residue": float(timing.RESIDUE_SLOT)}
-    measures = [(f"{name}_c{k}", "tops", at_ns(k, slot)) for k in range(len(levels)) for name, slot in slots.items()]
-    control = "\n".join([SAVES] + transient(at_ns(len(levels) - 1, timing.RESIDUE_SLOT + 0.1), measures))
-    output = sim.run(deck(f"static transfer at trim code {code}", body, control), f"sweep_code{code}")
-    values = sim.figures(output, [name for name, _, _ in measures])
-    points = [{name: values[f"{name}_c{k}"] for name in slots} for k in range(len(levels))]
-    return {"levels": levels, "points": points}
+# TRIM SEARCH
+
+def trim_search(start: int = 8) -> dict:
+    """Trim code of this corner and sample, chosen on the transistors.
+
+    Both taps scale with G and with capacitor ratios that no trim code changes, so the taps
+    are measured once through three conversions at START, and every other code costs one
+    two-conversion run for G: the taps at a code are those at START times the ratio of the
+    two gains. The result carries those runs ("gains" by code, "coefficients" at START).
+    """
+    coefficients = dict(measure_coefficients(start), code=start)
+    gains = {start: measure_gain(start)}
+
+    def measure(code):
+        if code not in gains:
+            gains[code] = measure_gain(code)
+        scale = gains[code]["gain"] / gains[start]["gain"]
+        return coefficients["g_beta1"] * scale, coefficients["g_beta2_gamma"] * scale
+
+    result = trim.choose_code(measure)
+    result.update(gain=gains[result["code"]]["gain"], gains=gains, coefficients=coefficients)
+    return result
 
 
 def main() -> int:
     try:
-        chosen = trim.search()
+        chosen = trim_search()
         code = chosen["code"]
         coefficients = chosen["coefficients"]
         if coefficients["code"] != code:
             coefficients = dict(measure_coefficients(code), code=code)
-        transfer = measure_transfer(code)
-        sweep = measure_sweep(code)
-        lsb_v = transfer["lsb_v"]
-        ends = {"pos": sweep["points"][-1], "neg": sweep["points"][0]}
-        droops = {side: droop(p["sampled"], p["before_ph5"], p["after_ph5"], p["residue"]) / lsb_v
-                  for side, p in ends.items()}
-        amplitude = FULL_SCALE_V * 10 ** (TONE_DBFS / 20)
-        hd2, hd3 = harmonics(sweep["levels"], [p["residue"] for p in sweep["points"]], amplitude)
     except (sim.SimulationError, ValueError, RuntimeError) as error:
         print(f"coefficients bench failed: {error}", file=sys.stderr)
         return 1
     print(f"trim_code = {code}")
+    print(f"gain = {chosen['gain']:.4f}")
     print(f"g_beta1 = {coefficients['g_beta1']:.5f}")
     print(f"g_beta2_gamma = {coefficients['g_beta2_gamma']:.5f}")
-    print(f"stf = {transfer['stf']:.5f}")
-    print(f"lsb_mv = {lsb_v * 1e3:.5f}")
-    print(f"droop_pos_lsb = {droops['pos']:.4f}")
-    print(f"droop_neg_lsb = {droops['neg']:.4f}")
-    print(f"hd2_dbc = {hd2:.1f}")
-    print(f"hd3_dbc = {hd3:.1f}")
     return 0
 
 

@@ -1,11 +1,12 @@
 """Whole converter on transistors: supply ramp, reset and a slow input ramp."""
+import os
 import sys
 
 import numpy as np
 
-from nsadc import convert, sim, timing
+from nsadc import coefficients_bench, convert, sim, timing, transfer_bench
 
-CONVERSIONS = 12
+CONVERSIONS = 10
 RAMP_NS = 100.0
 RESET_RELEASE_NS = 191.0          # just after a falling CLK edge
 FIRST_CONVERSION_NS = 200.0       # first rising CLK edge after release
@@ -26,10 +27,27 @@ R_CLOCK = 50.0
 R_STATIC = 1000.0
 
 # SAMPLING INSTANTS (slots)
-SAMPLED_SLOT = timing.PHASES["sample"][1]
+SAMPLED_SLOT = timing.PHASES["pht"][1]       # the top charge freezes as the top switch opens
 VX_SLOT = 3.75
 RESIDUE_SLOT = timing.RESIDUE_SLOT + 0.5
 CODE_SLOT = 19.5
+
+# SIMULATOR OPTIONS
+# The bench runs at the loosest set whose codes and residues match the reference set
+# (make convergence). NSADC_CONVERT_OPTIONS picks another set for that comparison.
+OPTION_SETS = {
+    "bench": "method=gear vntol=1e-4 abstol=1e-9 klu",
+    "reference": "method=gear reltol=1e-4 klu",
+}
+OPTIONS_VARIABLE = "NSADC_CONVERT_OPTIONS"
+
+
+def options() -> str:
+    name = os.environ.get(OPTIONS_VARIABLE, "bench")
+    if name not in OPTION_SETS:
+        raise KeyError(f"{OPTIONS_VARIABLE}={name!r} names no option set")
+    return ".options " + OPTION_SETS[name]
+
 
 PROBES = ["v(inp)", "v(inn)", "v(x1.xcore.topp)", "v(x1.xcore.topn)", "v(vdd)", "v(vref)", "v(vcm)",
           "i(vvdd)", "i(vvref)", "i(vvcm)"] + [f"v(dout{bit})" for bit in range(10, -1, -1)]
@@ -84,7 +102,7 @@ def deck(corner: dict, code: int) -> str:
     lines += [f"cdout{bit} dout{bit} 0 10f" for bit in range(10, -1, -1)]
     lines += [
         "",
-        ".options method=gear vntol=1e-4 abstol=1e-9 klu",
+        options(),
         ".save " + " ".join(PROBES),
         f".tran 1n {STOP_NS}n uic",
         ".control",
@@ -128,7 +146,8 @@ def column(columns, name):
 
 def measure(columns, time, vdd: float, stf: float, lsb: float, g_beta1: float, g_beta2_gamma: float) -> dict:
     vin = at(time, column(columns, "v(inp)") - column(columns, "v(inn)"), instants(SAMPLED_SLOT))
-    top = column(columns, "v(x1.xcore.topp)") - column(columns, "v(x1.xcore.topn)")
+    # as the comparator sees it: TOPN above TOPP for INP above INN
+    top = column(columns, "v(x1.xcore.topn)") - column(columns, "v(x1.xcore.topp)")
     residues = at(time, top, instants(RESIDUE_SLOT))
     vx = at(time, top, instants(VX_SLOT))
     bits = [at(time, column(columns, f"v(dout{bit})"), instants(CODE_SLOT)) for bit in range(10, -1, -1)]
@@ -152,11 +171,9 @@ def measure(columns, time, vdd: float, stf: float, lsb: float, g_beta1: float, g
 
 
 def main() -> int:
-    from nsadc import coefficients_bench, trim
-
     corner = sim.corner()
-    chosen = trim.search()
-    transfer = coefficients_bench.measure_transfer(chosen["code"])
+    chosen = coefficients_bench.trim_search()
+    transfer = coefficients_bench.measure_transfer(chosen["code"], transfer_bench.OPTIONS)
     output = sim.run(deck(corner, chosen["code"]), "convert")
     time, columns = read_table(sim.workdir() / "convert.dat")
     result = measure(columns, time, corner["vdd"], transfer["stf"], transfer["lsb_v"],

@@ -1,8 +1,8 @@
 """FIDA gain on the analog core: at the trimmed code, at one fixed code and at both ends of the trim."""
 import sys
 
-from nsadc import sim, trim
-from nsadc.coefficients_bench import measure_gain
+from nsadc import sim
+from nsadc.coefficients_bench import measure_gain, trim_search
 
 NOMINAL_CODE = 4            # the code that typ chooses, held at every corner for the stretch row
 
@@ -18,7 +18,7 @@ def gains_at(codes, known: dict) -> dict:
 
 def main() -> int:
     try:
-        chosen = trim.search()
+        chosen = trim_search()
         gains = gains_at((0, 15, NOMINAL_CODE), chosen["gains"])
     except (sim.SimulationError, ValueError, RuntimeError) as error:
         print(f"fida bench failed: {error}", file=sys.stderr)

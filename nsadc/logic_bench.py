@@ -6,6 +6,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from nsadc import timing
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "tb_sar_controller.sv"
 RTL = [ROOT / "rtl" / "sar_controller.sv"]
@@ -30,6 +32,20 @@ def parse(log: str) -> dict:
     return found
 
 
+def table_macros() -> list:
+    """The timing table as iverilog macros, so the testbench checks the edges that the block benches drive."""
+    macros = {"CLK_NS": timing.CLK_NS, "SLOTS": timing.SLOTS, "FIRST_DECISION_SLOT": timing.FIRST_DECISION_SLOT,
+              "DECISIONS": timing.DECISIONS, "DAC_CLEAR_SLOT": timing.DAC_CLEAR_SLOT}
+    for phase, (start, end) in timing.PHASES.items():
+        macros[f"{phase.upper()}_RISE"] = float(start)
+        macros[f"{phase.upper()}_FALL"] = float(end)
+        macros[f"{phase.upper()}_RESET"] = "1'b1" if phase in timing.RESET_HIGH else "1'b0"
+    unknown = set(timing.RESET_HIGH) - set(timing.PHASES)
+    if unknown:
+        raise BenchError(f"reset state names phases not in the table: {sorted(unknown)}")
+    return [f"-D{name}={value}" for name, value in macros.items()]
+
+
 def simulate(sources) -> dict:
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -39,7 +55,8 @@ def simulate(sources) -> dict:
             raise BenchError(f"missing {source}")
     with tempfile.TemporaryDirectory() as work:
         image = Path(work) / "bench.vvp"
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(BENCH), *map(str, sources)],
+        compiled = subprocess.run(["iverilog", "-g2012", *table_macros(), "-o", str(image), str(BENCH),
+                                   *map(str, sources)],
                                   capture_output=True, text=True)
         if compiled.returncode != 0:
             raise BenchError(f"iverilog failed:\n{compiled.stderr[-2000:]}")

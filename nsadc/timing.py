@@ -10,7 +10,9 @@ SLOTS = 20
 
 # PHASES (start, end) in slots
 PHASES = {
-    "sample": (0.0, 2.5),   # bootstrapped input switches on, CDAC halves reset, reservoir recharge
+    "pht": (0.0, 2.0),      # top switch: top plates shorted and on VCM
+    "sample": (0.0, 2.5),   # input switches: bottom plates on the input; reservoir recharge
+    "drive": (3.0, 19.5),   # CDAC drivers on; every half floats outside this window
     "ph5": (3.0, 3.5),      # Cres1 straight and Cd crossed onto the top plates
     "ph1": (4.0, 5.0),      # Cd to VCM
     "ph2": (5.5, 7.0),      # Cd shares with Cres2
@@ -23,7 +25,12 @@ PHASES = {
 FIRST_DECISION_SLOT = 4     # comparator clock high in the first half of slots 4 to 14
 DECISIONS = 11
 RESIDUE_SLOT = 15           # last half step done; the residue sits on the top plates
-DAC_CLEAR_SLOT = 19.5       # DAC controls return to the sampling state
+DAC_CLEAR_SLOT = 19.5       # DAC controls return to the reset state as the drivers float
+
+# RESET
+# While RST_N is low the top switch, ph1 and ph3 are held on, so the first conversion
+# starts from a cleared FIR and top plates on VCM; every other phase is held off.
+RESET_HIGH = ("pht", "ph1", "ph3")
 
 # CDAC weights in unit capacitors, by decision index (10 is decided first)
 WEIGHTS = [0.5, 1, 2, 4, 8, 8, 16, 32, 64, 128, 256]

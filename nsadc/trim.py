@@ -71,28 +71,3 @@ def choose_code(measure) -> dict:
         "error": worst_error(g_beta1, g_beta2_gamma),
         "evaluations": len(seen),
     }
-
-
-def search(start: int = 8) -> dict:
-    """Trim search on the transistors at the corner and sample of this signoff run.
-
-    Both taps scale with G and with capacitor ratios that no trim code changes, so the taps
-    are measured once through three conversions at START, and every other code costs one
-    two-conversion run for G: the taps at a code are those at START times the ratio of the
-    two gains. The result carries those runs ("gains" by code, "coefficients" at START)
-    for the benches to reuse.
-    """
-    from nsadc import coefficients_bench
-
-    coefficients = dict(coefficients_bench.measure_coefficients(start), code=start)
-    gains = {start: coefficients_bench.measure_gain(start)}
-
-    def measure(code):
-        if code not in gains:
-            gains[code] = coefficients_bench.measure_gain(code)
-        scale = gains[code]["gain"] / gains[start]["gain"]
-        return coefficients["g_beta1"] * scale, coefficients["g_beta2_gamma"] * scale
-
-    result = choose_code(measure)
-    result.update(gain=gains[result["code"]]["gain"], gains=gains, coefficients=coefficients)
-    return result

@@ -4,7 +4,9 @@ module sar_controller (
   input  logic        rst_n,
   input  logic        cmpp,     // comparator saw TOPP above TOPN
   input  logic        cmpn,
-  output logic        sample,
+  output logic        pht,      // top switch
+  output logic        sample,   // input switches
+  output logic        drive,    // CDAC drivers enabled
   output logic        ph1,
   output logic        ph2,
   output logic        ph3,
@@ -34,77 +36,99 @@ module sar_controller (
     else        slot <= next_slot;
 
   // RISING-EDGE WINDOWS
-  // Each flop holds for whole slots, starting at the rising edge that opens them.
-  logic sample_on, ph5_on, ph1_on, ph2_cut, ph3_cut, ph4_on, dvalid_on;
+  // Each flop holds for whole slots, starting at the rising edge that opens them. Reset
+  // holds the top switch, ph1 and ph3 on, so the FIR and the top plates are cleared
+  // before the first conversion. The first rising edge after release drops ph1 and ph3,
+  // and the top switch stays on into slot 2 as in every conversion.
+  logic pht_on, sample_on, drive_on, ph5_on, ph1_on, ph2_cut, ph3_cut, ph3_hold, ph4_on, dvalid_on;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
+      pht_on    <= 1'b1;
       sample_on <= 1'b0;
+      drive_on  <= 1'b0;
       ph5_on    <= 1'b0;
-      ph1_on    <= 1'b0;
+      ph1_on    <= 1'b1;
       ph2_cut   <= 1'b0;
       ph3_cut   <= 1'b0;
+      ph3_hold  <= 1'b1;
       ph4_on    <= 1'b0;
       dvalid_on <= 1'b0;
     end else begin
+      pht_on    <= next_slot <= 5'd1;
       sample_on <= next_slot <= 5'd2;
+      drive_on  <= next_slot >= 5'd3;
       ph5_on    <= next_slot == 5'd3;
       ph1_on    <= next_slot == 5'd4;
       ph2_cut   <= next_slot == 5'd7;
       ph3_cut   <= next_slot == 5'd9;
+      ph3_hold  <= 1'b0;
       ph4_on    <= next_slot >= 5'd16 && next_slot <= 5'd18;
       dvalid_on <= next_slot == LAST_SLOT[4:0];
     end
 
   // FALLING-EDGE WINDOWS
   // Each flop holds from the falling edge in one slot to the falling edge in a later one.
-  logic sample_cut, ph5_cut, ph2_on, ph3_on, strobe_window;
+  logic sample_cut, drive_cut, ph5_cut, ph2_on, ph3_on;
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      sample_cut    <= 1'b0;
-      ph5_cut       <= 1'b0;
-      ph2_on        <= 1'b0;
-      ph3_on        <= 1'b0;
-      strobe_window <= 1'b0;
+      sample_cut <= 1'b0;
+      drive_cut  <= 1'b0;
+      ph5_cut    <= 1'b0;
+      ph2_on     <= 1'b0;
+      ph3_on     <= 1'b0;
     end else begin
-      sample_cut    <= slot == 5'd2;
-      ph5_cut       <= slot == 5'd3;
-      ph2_on        <= slot == 5'd5 || slot == 5'd6;
-      ph3_on        <= slot == 5'd7 || slot == 5'd8;
-      strobe_window <= slot >= FIRST_DECISION - 1 && slot < LAST_DECISION;
+      sample_cut <= slot == 5'd2;
+      drive_cut  <= slot == LAST_SLOT[4:0];
+      ph5_cut    <= slot == 5'd3;
+      ph2_on     <= slot == 5'd5 || slot == 5'd6;
+      ph3_on     <= slot == 5'd7 || slot == 5'd8;
     end
 
   // PHASES
   // A rising-edge flop and a falling-edge flop never switch together, so their AND
-  // does not glitch.
+  // does not glitch. The top switch opens at 2.0, half a slot before the input
+  // switches, and the drivers float from 19.5 to 3, around the whole of sampling.
+  assign pht    = pht_on;
   assign sample = sample_on & ~sample_cut;
+  assign drive  = drive_on & ~drive_cut;
   assign ph5    = ph5_on & ~ph5_cut;
   assign ph1    = ph1_on;
   assign ph2    = ph2_on & ~ph2_cut;
-  assign ph3    = ph3_on & ~ph3_cut;
+  assign ph3    = (ph3_on & ~ph3_cut) | ph3_hold;
   assign ph4    = ph4_on;
   assign dvalid = dvalid_on;
 
-  // The window changes only while CLK is low, so the comparator clock is clean.
-  assign cmpclk = clk & strobe_window;
+  // GATED CLOCKS
+  // Every enable is forced off while reset is asserted, so no gated clock toggles
+  // during reset, although the counter is parked on slot 19. The gated clocks keep
+  // their names through synthesis, because the testbench watches them.
+  (* keep *) logic strobe_clock;
+  (* keep *) logic sar_clock;   // falling edges of CLK
+  (* keep *) logic load_clock;
+  logic strobe_enable, sar_enable, load_enable;
+
+  assign strobe_enable = rst_n && slot >= FIRST_DECISION - 1 && slot < LAST_DECISION;
+  assign sar_enable    = rst_n && ((slot >= FIRST_DECISION && slot <= LAST_DECISION) || slot == LAST_SLOT);
+  assign load_enable   = rst_n && next_slot == LAST_SLOT;
+
+  clock_gate strobe_gate (.clock(clk), .enable(strobe_enable), .gated(strobe_clock));
+  clock_gate sar_gate (.clock(~clk), .enable(sar_enable), .gated(sar_clock));
+  clock_gate load_gate (.clock(clk), .enable(load_enable), .gated(load_clock));
+
+  // The gate's latch holds while CLK is high, so reset also cuts a strobe short at
+  // once to keep cmpclk low for the whole reset.
+  assign cmpclk = strobe_clock & rst_n;
 
   // SAR REGISTER
-  // The register works in slots 4 to 14 and clears in slot 19, so its falling-edge clock
-  // is gated. The enable latch is transparent while CLK is high and closes before the
-  // falling edge, so the gated clock has no glitch.
+  // Decisions are taken on the falling edges of slots 4 to 14, and the register clears
+  // on the falling edge of slot 19 as the drivers float.
   logic decision;
   logic [3:0] index;
-  logic sar_enable, sar_enable_latched, sar_clock;
 
-  assign decision   = cmpp & ~cmpn;
-  assign index      = 4'(LAST_DECISION - slot);
-  assign sar_enable = (slot >= FIRST_DECISION && slot <= LAST_DECISION) || slot == LAST_SLOT;
-
-  always_latch
-    if (clk) sar_enable_latched = sar_enable;
-
-  assign sar_clock = ~clk & sar_enable_latched;
+  assign decision = cmpp & ~cmpn;
+  assign index    = 4'(LAST_DECISION - slot);
 
   always_ff @(posedge sar_clock or negedge rst_n)
     if (!rst_n) begin
@@ -119,22 +143,33 @@ module sar_controller (
     end
 
   // OUTPUT CODE
-  // Decision 5 is the redundant 8, so it carries the same weight as decision 4. The output
-  // register loads once a conversion, on a clock gated by a latch that is transparent
-  // while CLK is low.
+  // Decision 5 is the redundant 8, so it carries the same weight as decision 4.
   logic [10:0] code;
-  logic load_enable, load_enable_latched, load_clock;
 
-  assign code        = {pos[10:6], pos[4:0]} + {6'd0, pos[5], 4'd0};
-  assign load_enable = next_slot == LAST_SLOT;
-
-  always_latch
-    if (!clk) load_enable_latched = load_enable;
-
-  assign load_clock = clk & load_enable_latched;
+  assign code = {pos[10:6], pos[4:0]} + {6'd0, pos[5], 4'd0};
 
   always_ff @(posedge load_clock or negedge rst_n)
     if (!rst_n) dout <= '0;
     else        dout <= code;
+
+endmodule
+
+// Integrated clock gate: the enable is latched while the clock is low.
+module clock_gate (
+  input  logic clock,
+  input  logic enable,
+  output logic gated
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 icg (.CLK(clock), .GATE(enable), .GCLK(gated));
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clock) enable_latched = enable;
+
+  assign gated = clock & enable_latched;
+`endif
 
 endmodule

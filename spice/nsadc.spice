@@ -1,21 +1,26 @@
 * Error-feedback noise-shaping SAR ADC: analog core and top level
 
 * ANALOG CORE
-.subckt nsadc_core VDD VSS VREF VCM INP INN SAMPLE PH1 PH2 PH3 PH4 PH5 CMPCLK
+.subckt nsadc_core VDD VSS VREF VCM INP INN PHT SAMPLE DRIVE PH1 PH2 PH3 PH4 PH5 CMPCLK
 + POS10 POS9 POS8 POS7 POS6 POS5 POS4 POS3 POS2 POS1 POS0
 + NEG10 NEG9 NEG8 NEG7 NEG6 NEG5 NEG4 NEG3 NEG2 NEG1 NEG0
 + TRIM3 TRIM2 TRIM1 TRIM0 CMPP CMPN
 
-* sampling; each dummy sees the other input so that hold leakage cancels differentially
-xsp VDD VSS INP INN SAMPLE TOPP bootstrap_switch
-xsn VDD VSS INN INP SAMPLE TOPN bootstrap_switch
+* bottom-plate sampling: one gate line a side, top plates held on VCM by the top switch
+xbsp VDD VSS INP SAMPLE GATEP bootstrap_switch
+xbsn VDD VSS INN SAMPLE GATEN bootstrap_switch
+xtop VDD VSS VCM TOPP TOPN PHT top_switch
 
-* CDAC; a P-side DN and an N-side UP both lower TOPP - TOPN
-xdacp VDD VSS VREF POS10 POS9 POS8 POS7 POS6 POS5 POS4 POS3 POS2 POS1 POS0 NEG10 NEG9 NEG8 NEG7 NEG6 NEG5 NEG4 NEG3 NEG2 NEG1 TOPP cdac
-xdacn VDD VSS VREF NEG10 NEG9 NEG8 NEG7 NEG6 NEG5 NEG4 NEG3 NEG2 NEG1 NEG0 POS10 POS9 POS8 POS7 POS6 POS5 POS4 POS3 POS2 POS1 TOPN cdac
+* CDAC
+* The input lands inverted on the top plates, so TOPP's array takes NEG as its DN controls
+* and the comparator looks at TOPN against TOPP: a decision of 1 means INP above INN.
+xdacp VDD VSS VREF INP GATEP DRIVE NEG10 NEG9 NEG8 NEG7 NEG6 NEG5 NEG4 NEG3 NEG2 NEG1 NEG0
++ POS10 POS9 POS8 POS7 POS6 POS5 POS4 POS3 POS2 POS1 TOPP cdac
+xdacn VDD VSS VREF INN GATEN DRIVE POS10 POS9 POS8 POS7 POS6 POS5 POS4 POS3 POS2 POS1 POS0
++ NEG10 NEG9 NEG8 NEG7 NEG6 NEG5 NEG4 NEG3 NEG2 NEG1 TOPN cdac
 
 * quantizer
-xcmp VDD VSS TOPP TOPN CMPCLK CMPP CMPN comparator
+xcmp VDD VSS TOPN TOPP CMPCLK CMPP CMPN comparator
 
 * error feedback
 xfida VDD VSS TOPP TOPN PH4 TRIM3 TRIM2 TRIM1 TRIM0 FIDAP FIDAN fida
@@ -35,17 +40,19 @@ xdecvcm VCM VSS cap_cmim w=20u l=20u m=4
 * TOP LEVEL
 .subckt nsadc VDD VSS VREF VCM INP INN CLK RST_N TRIM3 TRIM2 TRIM1 TRIM0
 + DOUT10 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID
-xcore VDD VSS VREF VCM INP INN SAMPLE PH1 PH2 PH3 PH4 PH5 CMPCLK
+xcore VDD VSS VREF VCM INP INN PHT SAMPLE DRIVE PH1 PH2 PH3 PH4 PH5 CMPCLK
 + POS10 POS9 POS8 POS7 POS6 POS5 POS4 POS3 POS2 POS1 POS0
 + NEG10 NEG9 NEG8 NEG7 NEG6 NEG5 NEG4 NEG3 NEG2 NEG1 NEG0
 + TRIM3 TRIM2 TRIM1 TRIM0 CMPP CMPN nsadc_core
-xctl VDD VSS CLK RST_N CMPP CMPN SAMPLE PH1 PH2 PH3 PH4 PH5 CMPCLK
+xctl VDD VSS CLK RST_N CMPP CMPN PHT SAMPLE DRIVE PH1 PH2 PH3 PH4 PH5 CMPCLK
 + POS10 POS9 POS8 POS7 POS6 POS5 POS4 POS3 POS2 POS1 POS0
 + NEG10 NEG9 NEG8 NEG7 NEG6 NEG5 NEG4 NEG3 NEG2 NEG1 NEG0
 + DOUT10 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID sar_controller
 
 * control routing from the controller to the analog blocks, wire-load estimates
+cwpht PHT VSS 10f
 cwsample SAMPLE VSS 10f
+cwdrive DRIVE VSS 10f
 cwcmpclk CMPCLK VSS 10f
 cwcmpp CMPP VSS 5f
 cwcmpn CMPN VSS 5f

@@ -14,10 +14,18 @@ from pathlib import Path
 MODULE = "sar_controller"
 SUPPLIES = ["VDD", "VSS"]
 INPUTS = ["clk", "rst_n", "cmpp", "cmpn"]
-OUTPUTS = ["sample", "ph1", "ph2", "ph3", "ph4", "ph5", "cmpclk", "pos", "neg", "dout", "dvalid"]
+OUTPUTS = ["pht", "sample", "drive", "ph1", "ph2", "ph3", "ph4", "ph5", "cmpclk", "pos", "neg", "dout",
+           "dvalid"]
 BUFFER = {"pos": "sg13g2_buf_4", "neg": "sg13g2_buf_4", "sample": "sg13g2_buf_2",
           "cmpclk": "sg13g2_buf_4"}
 DEFAULT_BUFFER = "sg13g2_buf_2"
+
+# WIRE LOAD
+# The cells cover about 3,900 um2, so the placed block is near 75 um on a side. A
+# two-pin net is taken as about 7 um of Metal2 or Metal3 at 0.2 fF/um, and every
+# further sink adds about 5 um. The top level adds the routing outside the block.
+WIRE_BASE_FF = 1.5
+WIRE_PER_SINK_FF = 1.0
 
 
 def cell_pins(stdcell_spice: str) -> dict:
@@ -60,6 +68,7 @@ def convert(netlist: dict, pins: dict) -> str:
             names[bit] = spice_name
             ports.append(spice_name)
 
+    sinks = {}
     buffers = []
     for name in OUTPUTS:
         for spice_name, bit in port_bits(module, name):
@@ -71,6 +80,8 @@ def convert(netlist: dict, pins: dict) -> str:
             kind = BUFFER.get(name, DEFAULT_BUFFER)
             nodes = {"A": internal, "X": spice_name, "VDD": "VDD", "VSS": "VSS"}
             buffers.append(f"xbuf_{spice_name} " + " ".join(nodes[pin] for pin in pins[kind]) + f" {kind}")
+            sinks[internal] = sinks.get(internal, 0) + 1
+            sinks.setdefault(spice_name, 0)
 
     lines = [f".subckt {MODULE} " + " ".join(ports)]
     for index, (name, cell) in enumerate(sorted(module["cells"].items())):
@@ -88,8 +99,17 @@ def convert(netlist: dict, pins: dict) -> str:
             if not isinstance(bit, int):
                 raise ValueError(f"cell {name} pin {pin} is tied to constant {bit}; map ties first")
             nodes.append(names[bit])
+            direction = cell.get("port_directions", {}).get(pin)
+            if direction not in ("input", "output"):
+                raise ValueError(f"cell {name} ({kind}) pin {pin} has no known direction")
+            sinks[names[bit]] = sinks.get(names[bit], 0) + (direction == "input")
         lines.append(f"x{index} " + " ".join(nodes) + f" {kind}")
     lines += buffers
+
+    lines.append("* wire loads")
+    for net in sorted(sinks):
+        load = WIRE_BASE_FF + WIRE_PER_SINK_FF * sinks[net]
+        lines.append(f"cw_{net} {net} VSS {load:g}f")
     lines.append(f".ends {MODULE}")
     return "\n".join(lines) + "\n"
 

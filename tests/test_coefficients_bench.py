@@ -74,42 +74,6 @@ def test_fit_tau0_rejects_bad_input():
         bench.fit_tau0([2, 4, 6, 10], [4, 3, 2, 1])
 
 
-def test_droop_refers_the_early_part_past_ph5():
-    # 1 mV lost before ph5, which scales by 0.75, then 2 mV after it
-    assert bench.droop(0.9, 0.899, 0.75 * 0.899, 0.75 * 0.899 - 0.002) == pytest.approx(-0.00275)
-    assert bench.droop(-0.9, -0.899, -0.75 * 0.899, -0.75 * 0.899 + 0.002) == pytest.approx(0.00275)
-    with pytest.raises(ValueError):
-        bench.droop(0.0, 0.0, 0.0, 0.0)
-
-
-def test_harmonics_of_a_known_polynomial():
-    levels = np.linspace(-0.9, 0.9, 9)
-    amplitude = 0.891
-    # y = x + a2 x^2 + a3 x^3: HD2 = a2 A / 2, HD3 = a3 A^2 / 4 over (1 + 3/4 a3 A^2)
-    a2, a3 = 1e-3, -4e-3
-    outputs = levels + a2 * levels ** 2 + a3 * levels ** 3
-    hd2, hd3 = bench.harmonics(levels, outputs, amplitude)
-    fundamental = 1 + 0.75 * a3 * amplitude ** 2
-    assert hd2 == pytest.approx(20 * math.log10(a2 * amplitude / 2 / fundamental), abs=0.01)
-    assert hd3 == pytest.approx(20 * math.log10(abs(a3) * amplitude ** 2 / 4 / fundamental), abs=0.01)
-
-
-def test_harmonics_of_a_straight_line_are_negligible():
-    levels = np.linspace(-0.9, 0.9, 9)
-    hd2, hd3 = bench.harmonics(levels, 0.74 * levels + 1e-4, 0.891)
-    assert hd2 < -200 and hd3 < -200
-
-
-def test_harmonics_rejects_bad_input():
-    levels = np.linspace(-0.9, 0.9, 9)
-    with pytest.raises(ValueError):
-        bench.harmonics(levels[:5], levels[:5], 0.5)
-    with pytest.raises(ValueError):
-        bench.harmonics(levels, np.where(levels > 0.5, np.nan, levels), 0.5)
-    with pytest.raises(ValueError):
-        bench.harmonics(levels, levels, 1.2)
-
-
 def test_trim_bits():
     assert bench.trim_bits(0) == [0, 0, 0, 0]
     assert bench.trim_bits(5) == [0, 1, 0, 1]
@@ -125,3 +89,39 @@ def test_input_levels_change_mid_conversion():
     assert text.startswith("pwl(0.0000n {0.5+polarity*0.001}")
     assert f"{change:.4f}n {{0.5+polarity*0.001}}" in text
     assert f"{change + 0.1:.4f}n {{0.5+polarity*0}}" in text
+
+
+def test_tolerance_scale_multiplies_reltol_and_vntol(monkeypatch):
+    monkeypatch.delenv(bench.SCALE_VARIABLE, raising=False)
+    assert bench.options_line({"reltol": 1e-4, "vntol": 1e-6}) == ".options method=gear reltol=0.0001 vntol=1e-06 klu"
+    monkeypatch.setenv(bench.SCALE_VARIABLE, "0.5")
+    assert bench.options_line({"reltol": 1e-4, "vntol": 1e-6}) == ".options method=gear reltol=5e-05 vntol=5e-07 klu"
+    for bad in ("0", "2", "half", "-0.5"):
+        monkeypatch.setenv(bench.SCALE_VARIABLE, bad)
+        with pytest.raises(ValueError):
+            bench.tolerance_scale()
+
+
+def test_trim_search_scales_the_taps_at_the_start_code_by_gain(monkeypatch):
+    runs = []
+
+    def measure_coefficients(code):
+        runs.append(("taps", code))
+        gain = 13.0 + 0.45 * code
+        return {"gain": gain * 1.01, "g_beta1": gain * 0.1218, "g_beta2_gamma": gain * 0.0625}
+
+    def measure_gain(code):
+        runs.append(("gain", code))
+        return {"gain": 13.0 + 0.45 * code, "tau0_ns": 2.0}
+
+    monkeypatch.setattr(bench, "measure_coefficients", measure_coefficients)
+    monkeypatch.setattr(bench, "measure_gain", measure_gain)
+    result = bench.trim_search()
+    assert runs[0] == ("taps", 8)
+    assert [kind for kind, _ in runs].count("taps") == 1
+    assert result["code"] == 7
+    assert result["gain"] == pytest.approx(16.15)
+    assert result["g_beta1"] == pytest.approx(16.15 * 0.1218)
+    assert result["coefficients"]["code"] == 8
+    assert set(result["gains"]) == {code for kind, code in runs if kind == "gain"}
+    assert len(result["gains"]) <= 6

@@ -101,30 +101,3 @@ def test_negative_second_tap_is_a_result_not_an_error():
     result = trim.choose_code(lambda code: ((13 + 0.45 * code) * 0.1218, -(13 + 0.45 * code) * 0.0625))
     assert result["g_beta2_gamma"] < 0
     assert result["code"] in trim.CODES
-
-
-def test_search_scales_the_taps_at_the_start_code_by_gain(monkeypatch):
-    from nsadc import coefficients_bench
-
-    runs = []
-
-    def measure_coefficients(code):
-        runs.append(("taps", code))
-        gain = 13.0 + 0.45 * code
-        return {"gain": gain * 1.01, "g_beta1": gain * 0.1218, "g_beta2_gamma": gain * 0.0625}
-
-    def measure_gain(code):
-        runs.append(("gain", code))
-        return {"gain": 13.0 + 0.45 * code, "tau0_ns": 2.0}
-
-    monkeypatch.setattr(coefficients_bench, "measure_coefficients", measure_coefficients)
-    monkeypatch.setattr(coefficients_bench, "measure_gain", measure_gain)
-    result = trim.search()
-    assert runs[0] == ("taps", 8)
-    assert [kind for kind, _ in runs].count("taps") == 1
-    assert result["code"] == 7
-    assert result["gain"] == pytest.approx(16.15)
-    assert result["g_beta1"] == pytest.approx(16.15 * 0.1218)
-    assert result["coefficients"]["code"] == 8
-    assert set(result["gains"]) == {code for kind, code in runs if kind == "gain"}
-    assert len(result["gains"]) <= 6

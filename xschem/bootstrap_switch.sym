@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 110 60 110 {}
-L 4 -60 -10 -60 110 {}
-L 4 60 -10 60 110 {}
+L 4 -60 90 60 90 {}
+L 4 -60 -10 -60 90 {}
+L 4 60 -10 60 90 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=VDD dir=inout}
 L 4 -80 10 -60 10 {}
 T {VDD} -55 4 0 0 0.15 0.15 {}
@@ -20,14 +20,11 @@ T {VSS} -55 24 0 0 0.15 0.15 {}
 B 5 -82.5 47.5 -77.5 52.5 {name=IN dir=in}
 L 4 -80 50 -60 50 {}
 T {IN} -55 44 0 0 0.15 0.15 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=INX dir=in}
+B 5 -82.5 67.5 -77.5 72.5 {name=ON dir=in}
 L 4 -80 70 -60 70 {}
-T {INX} -55 64 0 0 0.15 0.15 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=ON dir=in}
-L 4 -80 90 -60 90 {}
-T {ON} -55 84 0 0 0.15 0.15 {}
-B 5 77.5 7.5 82.5 12.5 {name=OUT dir=out}
+T {ON} -55 64 0 0 0.15 0.15 {}
+B 5 77.5 7.5 82.5 12.5 {name=GATE dir=out}
 L 4 60 10 80 10 {}
-T {OUT} 55 4 0 1 0.15 0.15 {}
-T {@symname} 0 115 0 0 0.2 0.2 {hcenter=true}
+T {GATE} 55 4 0 1 0.15 0.15 {}
+T {@symname} 0 95 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -30 0 0 0.2 0.2 {hcenter=true}

@@ -258,41 +258,3 @@ C {devices/lab_pin.sym} 20 4390 0 0 {name=l171 sig_type=std_logic lab=RT}
 C {devices/lab_pin.sym} -20 4420 0 1 {name=l172 sig_type=std_logic lab=TRIM3}
 C {devices/lab_pin.sym} 20 4450 0 0 {name=l173 sig_type=std_logic lab=BK3}
 C {devices/lab_pin.sym} 20 4420 0 0 {name=l174 sig_type=std_logic lab=VDD}
-T {WIRE LOADS} 0 4680 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 4940 0 0 {name=Cwrb m=1 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 4910 0 0 {name=l175 sig_type=std_logic lab=RB}
-C {devices/lab_pin.sym} 0 4970 0 0 {name=l176 sig_type=std_logic lab=VSS}
-T {Metal5 bottom plates of Ca to substrate, 3 fF a unit (7 aF/um2 over the plate and its enclosure, plus fringe)} 40 4980 0 0 0.15 0.15 {}
-C {devices/capa.sym} 560 4940 0 0 {name=Cwbk0 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 560 4910 0 0 {name=l177 sig_type=std_logic lab=BK0}
-C {devices/lab_pin.sym} 560 4970 0 0 {name=l178 sig_type=std_logic lab=VSS}
-T {bank bottom plates, same estimate} 600 4980 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1120 4940 0 0 {name=Cwbk1 m=1 value=6f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1120 4910 0 0 {name=l179 sig_type=std_logic lab=BK1}
-C {devices/lab_pin.sym} 1120 4970 0 0 {name=l180 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1680 4940 0 0 {name=Cwbk2 m=1 value=12f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1680 4910 0 0 {name=l181 sig_type=std_logic lab=BK2}
-C {devices/lab_pin.sym} 1680 4970 0 0 {name=l182 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 0 5200 0 0 {name=Cwbk3 m=1 value=24f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 5170 0 0 {name=l183 sig_type=std_logic lab=BK3}
-C {devices/lab_pin.sym} 0 5230 0 0 {name=l184 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 560 5200 0 0 {name=Cwrt m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 560 5170 0 0 {name=l185 sig_type=std_logic lab=RT}
-C {devices/lab_pin.sym} 560 5230 0 0 {name=l186 sig_type=std_logic lab=VSS}
-T {reservoir top-plate wiring, estimate} 600 5240 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1120 5200 0 0 {name=Cwop m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1120 5170 0 0 {name=l187 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 1120 5230 0 0 {name=l188 sig_type=std_logic lab=VSS}
-T {output wiring, estimate} 1160 5240 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1680 5200 0 0 {name=Cwon m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1680 5170 0 0 {name=l189 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1680 5230 0 0 {name=l190 sig_type=std_logic lab=VSS}
-T {output wiring, estimate} 1720 5240 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 5460 0 0 {name=Cwgp m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 5430 0 0 {name=l191 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 0 5490 0 0 {name=l192 sig_type=std_logic lab=VSS}
-T {gate wiring, estimate} 40 5500 0 0 0.15 0.15 {}
-C {devices/capa.sym} 560 5460 0 0 {name=Cwgn m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 560 5430 0 0 {name=l193 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 560 5490 0 0 {name=l194 sig_type=std_logic lab=VSS}
-T {gate wiring, estimate} 600 5500 0 0 0.15 0.15 {}

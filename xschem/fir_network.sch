@@ -39,36 +39,74 @@ C {sg13g2_pr/cap_cmim.sym} 560 520 0 0 {name=C2N[88:0] model=cap_cmim w=2u l=2u 
 C {devices/lab_pin.sym} 560 490 0 0 {name=l11 sig_type=std_logic lab=R2N}
 C {devices/lab_pin.sym} 560 550 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {PH5 ONTO THE TOP PLATES} 0 780 0 0 0.15 0.15 {}
-C {bootstrap_switch.sym} 0 1040 0 0 {name=xs5r1p}
-C {devices/lab_pin.sym} -80 1050 0 1 {name=l13 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -80 1070 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -80 1090 0 1 {name=l15 sig_type=std_logic lab=R1P}
-C {devices/lab_pin.sym} -80 1110 0 1 {name=l16 sig_type=std_logic lab=R1N}
-C {devices/lab_pin.sym} -80 1130 0 1 {name=l17 sig_type=std_logic lab=PH5}
-C {devices/lab_pin.sym} 80 1050 0 0 {name=l18 sig_type=std_logic lab=TOPP}
+T {M5 1/0.13 with a bootstrapped gate: about 1 kohm at slow_cold, 0.5 ns with the 0.47 pF in series, so ph5 settles in its 10 ns. ph5 opens with the signal on the top plates, and its body-effect charge injection is odd in the signal: 4 um gave -85 dBc of HD3 at typ, 1 um gives -95} 0 820 0 0 0.15 0.15 {}
+T {M5d: copy of M5 held off from the other side's capacitor; its leakage and junction cancel M5's differentially} 0 850 0 0 0.15 0.15 {}
+C {bootstrap_switch.sym} 0 1040 0 0 {name=xb5r1p}
+C {devices/lab_pin.sym} -80 1050 0 1 {name=l101 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -80 1070 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -80 1090 0 1 {name=l103 sig_type=std_logic lab=R1P}
+C {devices/lab_pin.sym} -80 1110 0 1 {name=l104 sig_type=std_logic lab=PH5}
+C {devices/lab_pin.sym} 80 1050 0 0 {name=l105 sig_type=std_logic lab=G5R1P}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1040 0 0 {name=M5r1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1010 0 0 {name=l106 sig_type=std_logic lab=R1P}
+C {devices/lab_pin.sym} 380 1040 0 0 {name=l107 sig_type=std_logic lab=G5R1P}
+C {devices/lab_pin.sym} 420 1070 0 0 {name=l108 sig_type=std_logic lab=TOPP}
+C {devices/lab_pin.sym} 420 1040 0 0 {name=l109 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1240 0 0 {name=M5dr1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1210 0 0 {name=l110 sig_type=std_logic lab=R1N}
+C {devices/lab_pin.sym} 380 1240 0 0 {name=l111 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 1270 0 0 {name=l112 sig_type=std_logic lab=TOPP}
+C {devices/lab_pin.sym} 420 1240 0 0 {name=l113 sig_type=std_logic lab=VSS}
 T {Cres1 straight; the dummy sees the other side's Cres1} 100 1160 0 0 0.15 0.15 {}
-C {bootstrap_switch.sym} 0 1560 0 0 {name=xs5r1n}
-C {devices/lab_pin.sym} -80 1570 0 1 {name=l19 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -80 1590 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -80 1610 0 1 {name=l21 sig_type=std_logic lab=R1N}
-C {devices/lab_pin.sym} -80 1630 0 1 {name=l22 sig_type=std_logic lab=R1P}
-C {devices/lab_pin.sym} -80 1650 0 1 {name=l23 sig_type=std_logic lab=PH5}
-C {devices/lab_pin.sym} 80 1570 0 0 {name=l24 sig_type=std_logic lab=TOPN}
-C {bootstrap_switch.sym} 0 2080 0 0 {name=xs5dp}
-C {devices/lab_pin.sym} -80 2090 0 1 {name=l25 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -80 2110 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -80 2130 0 1 {name=l27 sig_type=std_logic lab=DP}
-C {devices/lab_pin.sym} -80 2150 0 1 {name=l28 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} -80 2170 0 1 {name=l29 sig_type=std_logic lab=PH5}
-C {devices/lab_pin.sym} 80 2090 0 0 {name=l30 sig_type=std_logic lab=TOPN}
+C {bootstrap_switch.sym} 0 1560 0 0 {name=xb5r1n}
+C {devices/lab_pin.sym} -80 1570 0 1 {name=l114 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -80 1590 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -80 1610 0 1 {name=l116 sig_type=std_logic lab=R1N}
+C {devices/lab_pin.sym} -80 1630 0 1 {name=l117 sig_type=std_logic lab=PH5}
+C {devices/lab_pin.sym} 80 1570 0 0 {name=l118 sig_type=std_logic lab=G5R1N}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1560 0 0 {name=M5r1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1530 0 0 {name=l119 sig_type=std_logic lab=R1N}
+C {devices/lab_pin.sym} 380 1560 0 0 {name=l120 sig_type=std_logic lab=G5R1N}
+C {devices/lab_pin.sym} 420 1590 0 0 {name=l121 sig_type=std_logic lab=TOPN}
+C {devices/lab_pin.sym} 420 1560 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1760 0 0 {name=M5dr1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1730 0 0 {name=l123 sig_type=std_logic lab=R1P}
+C {devices/lab_pin.sym} 380 1760 0 0 {name=l124 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 1790 0 0 {name=l125 sig_type=std_logic lab=TOPN}
+C {devices/lab_pin.sym} 420 1760 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {bootstrap_switch.sym} 0 2080 0 0 {name=xb5dp}
+C {devices/lab_pin.sym} -80 2090 0 1 {name=l127 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -80 2110 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -80 2130 0 1 {name=l129 sig_type=std_logic lab=DP}
+C {devices/lab_pin.sym} -80 2150 0 1 {name=l130 sig_type=std_logic lab=PH5}
+C {devices/lab_pin.sym} 80 2090 0 0 {name=l131 sig_type=std_logic lab=G5DP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2080 0 0 {name=M5dp l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2050 0 0 {name=l132 sig_type=std_logic lab=DP}
+C {devices/lab_pin.sym} 380 2080 0 0 {name=l133 sig_type=std_logic lab=G5DP}
+C {devices/lab_pin.sym} 420 2110 0 0 {name=l134 sig_type=std_logic lab=TOPN}
+C {devices/lab_pin.sym} 420 2080 0 0 {name=l135 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2280 0 0 {name=M5ddp l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2250 0 0 {name=l136 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} 380 2280 0 0 {name=l137 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 2310 0 0 {name=l138 sig_type=std_logic lab=TOPN}
+C {devices/lab_pin.sym} 420 2280 0 0 {name=l139 sig_type=std_logic lab=VSS}
 T {Cd crossed, which gives the negative second tap} 100 2200 0 0 0.15 0.15 {}
-C {bootstrap_switch.sym} 0 2600 0 0 {name=xs5dn}
-C {devices/lab_pin.sym} -80 2610 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -80 2630 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -80 2650 0 1 {name=l33 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} -80 2670 0 1 {name=l34 sig_type=std_logic lab=DP}
-C {devices/lab_pin.sym} -80 2690 0 1 {name=l35 sig_type=std_logic lab=PH5}
-C {devices/lab_pin.sym} 80 2610 0 0 {name=l36 sig_type=std_logic lab=TOPP}
+C {bootstrap_switch.sym} 0 2600 0 0 {name=xb5dn}
+C {devices/lab_pin.sym} -80 2610 0 1 {name=l140 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -80 2630 0 1 {name=l141 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -80 2650 0 1 {name=l142 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} -80 2670 0 1 {name=l143 sig_type=std_logic lab=PH5}
+C {devices/lab_pin.sym} 80 2610 0 0 {name=l144 sig_type=std_logic lab=G5DN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2600 0 0 {name=M5dn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2570 0 0 {name=l145 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} 380 2600 0 0 {name=l146 sig_type=std_logic lab=G5DN}
+C {devices/lab_pin.sym} 420 2630 0 0 {name=l147 sig_type=std_logic lab=TOPP}
+C {devices/lab_pin.sym} 420 2600 0 0 {name=l148 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2800 0 0 {name=M5ddn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2770 0 0 {name=l149 sig_type=std_logic lab=DP}
+C {devices/lab_pin.sym} 380 2800 0 0 {name=l150 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 2830 0 0 {name=l151 sig_type=std_logic lab=TOPP}
+C {devices/lab_pin.sym} 420 2800 0 0 {name=l152 sig_type=std_logic lab=VSS}
 T {GATE LINES, ONE BOOSTER A PHASE} 0 3120 0 0 0.15 0.15 {}
 C {gate_booster.sym} 0 3380 0 0 {name=xg1}
 C {devices/lab_pin.sym} -80 3390 0 1 {name=l37 sig_type=std_logic lab=VDD}
@@ -173,43 +211,3 @@ C {devices/lab_pin.sym} 580 6470 0 0 {name=l109 sig_type=std_logic lab=FIDAN}
 C {devices/lab_pin.sym} 540 6500 0 1 {name=l110 sig_type=std_logic lab=G4}
 C {devices/lab_pin.sym} 580 6530 0 0 {name=l111 sig_type=std_logic lab=R2N}
 C {devices/lab_pin.sym} 580 6500 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {WIRE LOADS, ESTIMATES} 0 6760 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 7020 0 0 {name=Cwr1p m=1 value=8f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 6990 0 0 {name=l113 sig_type=std_logic lab=R1P}
-C {devices/lab_pin.sym} 0 7050 0 0 {name=l114 sig_type=std_logic lab=VSS}
-T {TopMetal1 routing over the array; the Metal5 bottom plates are on VSS} 40 7060 0 0 0.15 0.15 {}
-C {devices/capa.sym} 560 7020 0 0 {name=Cwr1n m=1 value=8f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 560 6990 0 0 {name=l115 sig_type=std_logic lab=R1N}
-C {devices/lab_pin.sym} 560 7050 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1120 7020 0 0 {name=Cwdp m=1 value=8f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1120 6990 0 0 {name=l117 sig_type=std_logic lab=DP}
-C {devices/lab_pin.sym} 1120 7050 0 0 {name=l118 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1680 7020 0 0 {name=Cwdn m=1 value=8f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1680 6990 0 0 {name=l119 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} 1680 7050 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 0 7280 0 0 {name=Cwr2p m=1 value=8f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 7250 0 0 {name=l121 sig_type=std_logic lab=R2P}
-C {devices/lab_pin.sym} 0 7310 0 0 {name=l122 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 560 7280 0 0 {name=Cwr2n m=1 value=8f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 560 7250 0 0 {name=l123 sig_type=std_logic lab=R2N}
-C {devices/lab_pin.sym} 560 7310 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1120 7280 0 0 {name=Cwfidap m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1120 7250 0 0 {name=l125 sig_type=std_logic lab=FIDAP}
-C {devices/lab_pin.sym} 1120 7310 0 0 {name=l126 sig_type=std_logic lab=VSS}
-T {FIDA output routing} 1160 7320 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1680 7280 0 0 {name=Cwfidan m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1680 7250 0 0 {name=l127 sig_type=std_logic lab=FIDAN}
-C {devices/lab_pin.sym} 1680 7310 0 0 {name=l128 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 0 7540 0 0 {name=Cwg1 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 7510 0 0 {name=l129 sig_type=std_logic lab=G1}
-C {devices/lab_pin.sym} 0 7570 0 0 {name=l130 sig_type=std_logic lab=VSS}
-T {gate line, about 200 um of Metal2} 40 7580 0 0 0.15 0.15 {}
-C {devices/capa.sym} 560 7540 0 0 {name=Cwg2 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 560 7510 0 0 {name=l131 sig_type=std_logic lab=G2}
-C {devices/lab_pin.sym} 560 7570 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1120 7540 0 0 {name=Cwg3 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1120 7510 0 0 {name=l133 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1120 7570 0 0 {name=l134 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1680 7540 0 0 {name=Cwg4 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1680 7510 0 0 {name=l135 sig_type=std_logic lab=G4}
-C {devices/lab_pin.sym} 1680 7570 0 0 {name=l136 sig_type=std_logic lab=VSS}

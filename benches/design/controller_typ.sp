@@ -1,5 +1,6 @@
 * controller on transistors: edges, power and CPU time per conversion
 .include corner.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../build/spice/sar_controller.spice
 vsup vsup 0 pwl(0 0 40n {vdd})
 rsup vsup vdd 1
@@ -11,7 +12,18 @@ xrst rst_n rstin vdd 0 sg13g2_buf_2
 vcmp cmpin 0 pulse(0 {vdd} 0 0.1n 0.1n 30n 60n)
 xcmpp cmpp cmpin vdd 0 sg13g2_buf_2
 xcmpn cmpn cmpp vdd 0 sg13g2_inv_2
-xctl vdd 0 clk rst_n cmpp cmpn sample ph1 ph2 ph3 ph4 ph5 cmpclk POS10 POS9 POS8 POS7 POS6 POS5 POS4 POS3 POS2 POS1 POS0 NEG10 NEG9 NEG8 NEG7 NEG6 NEG5 NEG4 NEG3 NEG2 NEG1 NEG0 DOUT10 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 dvalid sar_controller
+* controller supply kept apart to read its own current
+vctl vdd vddctl 0
+xctl vddctl 0 clk rst_n cmpp cmpn pht sample drive ph1 ph2 ph3 ph4 ph5 cmpclk POS10 POS9 POS8 POS7 POS6 POS5 POS4 POS3 POS2 POS1 POS0 NEG10 NEG9 NEG8 NEG7 NEG6 NEG5 NEG4 NEG3 NEG2 NEG1 NEG0 DOUT10 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 dvalid sar_controller
+* phase and DAC control loads
+cpht pht 0 10f
+csample sample 0 10f
+cdrive drive 0 10f
+cph1 ph1 0 10f
+cph2 ph2 0 10f
+cph3 ph3 0 10f
+cph4 ph4 0 10f
+cph5 ph5 0 10f
 cPOS10 POS10 0 20f
 cPOS9 POS9 0 20f
 cPOS8 POS8 0 20f
@@ -37,17 +49,29 @@ cNEG0 NEG0 0 20f
 .options method=gear reltol=1e-4
 .option num_threads=1
 .options klu
+.csparam supply={vdd}
+
 .tran 1n 860n uic
 .control
 run
-meas tran t_iavg avg i(vsup) from=60n to=860n
-let power_uw = -t_iavg*{vdd}*1e6
-print power_uw
-meas tran t_s1 when v(sample)=0.6 rise=1
-meas tran t_s2 when v(sample)=0.6 fall=1
-meas tran t_p5 when v(ph5)=0.6 rise=1
-meas tran t_p4 when v(ph4)=0.6 rise=1
-meas tran t_dv when v(dvalid)=0.6 rise=1
-rusage totaltime
+
+* EDGES
+let half = supply/2
+meas tran t_pht when v(pht)=half fall=1
+meas tran t_s1 when v(sample)=half rise=1
+meas tran t_s2 when v(sample)=half fall=1
+meas tran t_dr when v(drive)=half rise=1
+meas tran t_p5 when v(ph5)=half rise=1
+meas tran t_p4 when v(ph4)=half rise=1
+meas tran t_dv when v(dvalid)=half rise=1
+
+* SUPPLY CURRENT AFTER RESET
+meas tran i_total avg i(vsup) from=60n to=860n
+meas tran i_controller avg i(vctl) from=60n to=860n
+let controller_ua = i_controller*1e6
+let controller_uw = i_controller*supply*1e6
+let total_uw = -i_total*supply*1e6
+print controller_ua controller_uw total_uw
+rusage time
 .endc
 .end
