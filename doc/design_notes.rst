@@ -40,6 +40,26 @@ CDAC
   no benefit. At 0.03/0.015 um per unit the slowest bit settles to 0.1 LSB in 4.3 ns at
   slow_cold, inside the 10 ns half slot.
 
+Sampling
+--------
+
+- Top-plate sampling through a bootstrapped switch gave -65.5 dBc of HD3 at fast_hot and
+  -69.4 dBc at typ with the switch alone, because its charge injection at opening depends on
+  the input. Sampling moved to the bottom plates: the top switch opens first at a fixed
+  voltage (VCM), and the input switches open half a slot later onto plates that the drivers
+  then force to VREF or VSS.
+- With bottom-plate sampling the first static transfer read -85.5 dBc of HD3 at typ (17 DC
+  inputs, reltol 1e-4), at the limit. A run with ph5 held off read -92.7 dBc, so the third
+  harmonic came from ph5. The ph5 switches open while the top plates carry the signal, and
+  their channel charge follows the body effect, which is odd in the signal. Shrinking M5
+  and its dummy from 4 um to 1 um gave -94.9 dBc at nine inputs. Their on-resistance, about
+  1 kohm at slow_cold, still settles the share within the 10 ns of ph5.
+- When SAMPLE falls, the bootstrap circuit grounds its capacitor's bottom plate while the gate
+  line is still up, so each input node is pulled down for a moment and the floating bottom
+  plates settle 0.1 to 0.2 V low (typ, 0.05 V and 0.95 V inputs). The top plates float by
+  then and the drivers force the bottom plates at slot 3, so the sample is not affected, but
+  the source sees a kick every conversion. Not changed yet.
+
 Bootstrapped switch
 -------------------
 
@@ -85,6 +105,24 @@ Controller
   deck (with a shunt capacitor on every node, see above) gating cut the supply current from
   77 to 61 uA. Without the shunt the gated controller draws 54 uA (65 uW) at typical.
 
+- Reset parks the counter in slot 19, which enabled the SAR register's gated clock for the
+  whole reset and supply ramp. Every clock-gate enable is now ANDed with RST_N, and the
+  gates are the kit's clock-gate cell (sg13g2_lgcp_1), so the timer sees them as clocks.
+- The kit clock gate's latch holds while CLK is high, so a strobe would have run on to the
+  falling edge after reset was asserted. cmpclk is ANDed with RST_N after its gate.
+- Holding ph3 through reset in its falling-edge window would have dropped it half a slot
+  after release. A reset-hold flop clears it on the first rising edge instead.
+- With the gated clocks still during reset, the controller deck at slow_cold and ngspice's
+  default reltol still stops with 'timestep too small, trouble with node vdd', now at
+  25.08 ns of the 40 ns supply ramp (VDD near 0.68 V), as the flip-flops' internal clock
+  nodes switch together. Bisecting the netlist did not reduce it to a few devices: the
+  flip-flops with the clock inverter and the three clock gates (57 cells) stop, any one
+  clock gate alone runs through, and removing any single flip-flop from a stopping set of
+  46 lets it run. Decks of 1 to 53 kit flip-flops run through, and so does the full deck with
+  a 0.52 ns step limit. In a copy of the model cards used for this diagnosis only, swigate=0
+  ran through the ramp. The deck runs through at every corner at reltol 1e-4 (26 to 29 min
+  of CPU for 860 ns), which it now uses.
+
 ngspice
 -------
 
@@ -97,8 +135,59 @@ ngspice
   10 ps and about 11 minutes at 0.5 ns. Every bench here gives 1 ns or more and lets the
   truncation-error control refine the edges.
 
+Top switch
+----------
+
+- The first C-V bench of the top node solved an operating point and ran .ac. The operating
+  point failed on the whole core (floating plates, latches) and the fallback took 30 s a
+  point. The bench now ramps everything up from zero with uic and takes the capacitance
+  from the current of a slow antisymmetric ramp, up and down, which also cancels leakage.
+- After uic the Cres1, Cres2 and Cd nodes sat at 0 V and leaked about 35 nA into each top
+  plate at fast_hot through the off ph5 switches. One ph1 and ph3 pulse now puts them on
+  VCM first, as every conversion does.
+
+Layout
+------
+
+- Magic's getcell places a cell by its bounding box, not its origin, so devices overlapped.
+  Cells are placed with their origin on the box.
+- The device generator's own guard rings broke the pSD rules next to gates without a bottom
+  contact, and its source and drain Metal2 broke M2.b and M2.d on 0.5 um devices. Both are
+  switched off: one ring is drawn around each row, and Metal1 is lengthened under the channel
+  for the vias.
+- LVS refuses ideal capacitors, so the estimated wire loads left the fida and fir_network
+  schematics. The bootstrap switches and gate boosters drawn inside the FIR network keep
+  theirs as leaves, and the FIR layout is compared with a netlist that drops them.
+- The first extracted FIDA gained 14.15 at code 4 against 16.05 on the schematic. Runs with
+  only some extracted capacitors kept showed that a few fF from INP and INN onto the held
+  gate nodes GP and GN caused all of it. The output transistors now sit in two facing rows
+  with the gates between them, and INP and INN leave at the far ends: the extracted gain is
+  16.14. The logic nets still run in long channel tracks, so tau0 at code 15 is 6.2 ns at
+  typ against 2.7 ns on the schematic.
+- The FIR array puts 146 to 180 fF of wiring on each Cres1, Cres2 and Cd node, 34 to 43 fF of
+  it between the P and N node of one capacitor. Reordering the columns so that no P column
+  stands next to its own N column cut that coupling to under 3 fF, but moved it to other
+  pairs and left the totals unchanged, so that version was dropped. Magic extracts about
+  0.36 fF on every 2 x 2 um unit from its TopMetal1 and Vmim edges, 31 fF for 87 units, and
+  each column strip adds about 9 fF. The rest is the routing from the array to the switches.
+
+Simulation time of the block benches
+-------------------------------------
+
+- The core with bottom-plate sampling (three-state drivers and an input switch on every
+  half) simulates about 1.45 times slower per nanosecond than the first core: 59 s against
+  41 s of CPU for the same two-conversion gain deck at typ with KLU, on a loaded machine.
+- The FIDA gain needs the 1 ns step limit during ph4: 5 ns moved G by 1 %. Raising reltol
+  from 1e-4 to 1e-3 moved G by 0.02 % and the taps by 0.0005, and cut the gain deck from
+  59 s to 37 s, so the coefficients and fida benches run at reltol 1e-3 (see Convergence of
+  the precision benches). A breakpoint source that held 1 ns steps inside ph4 alone saved
+  nothing, because edges and the truncation error set most time points.
+
 Netlisting
 ----------
 
 - xschem exits non-zero on clean netlists and writes the top cell as a commented testbench.
   The Makefile checks the netlist itself and turns the top cell into a real subcircuit.
+- The CDAC's port list is long enough that xschem continues it on a second line, which it
+  also comments out, so the subcircuit lost its TOP port. The Makefile now uncomments the
+  continuation lines too.

@@ -2,7 +2,7 @@
 module sar_controller (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        cmpp,     // comparator saw TOPP above TOPN
+  input  logic        cmpp,     // comparator saw TOPN above TOPP, INP above INN
   input  logic        cmpn,
   output logic        pht,      // top switch
   output logic        sample,   // input switches

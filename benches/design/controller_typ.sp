@@ -46,6 +46,9 @@ cNEG3 NEG3 0 20f
 cNEG2 NEG2 0 20f
 cNEG1 NEG1 0 20f
 cNEG0 NEG0 0 20f
+* At the default reltol this deck stops with 'timestep too small' at slow_cold, in the
+* supply ramp (25.1 ns) or on a clock edge (442 ns with a 0.5 ns step limit). At 1e-4
+* it runs through at slow_cold, typ and fast_hot.
 .options method=gear reltol=1e-4
 .option num_threads=1
 .options klu
