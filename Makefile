@@ -58,6 +58,7 @@ CONVERGENCE := coefficients/own coefficients/half fida/own fida/half \
 	transfer/own transfer/half transfer/tight convert/own convert/reference
 
 convergence: all
+	@mkdir -p build/convergence/runs
 	for run in $(CONVERGENCE); do python3 -m nsadc.convergence run $${run%/*} $${run#*/}; done
 	python3 -m nsadc.convergence table doc/convergence.rst
 

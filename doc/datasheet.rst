@@ -53,15 +53,19 @@ Ports
      - 
      - high for one CLK in slot 19 of every conversion
 
-The code is about 519.5 + STF * (INP - INN) / LSB, where LSB is one unit step of the CDAC at the
-top plates (VREF * Cu / Ctop) and STF is the charge-sharing gain of ph5. Both are measured at every
-corner by the coefficients bench.
+The code is about 519.5 + STF * (INP - INN) / LSB and rises with INP - INN. LSB is one unit step
+of the CDAC at the top plates (VREF * Cu / Ctop), and STF = k (1 - beta1 - beta2) is the gain from
+the pins to the quantizer, with k = Cdac / Ctop from bottom-plate sampling and the rest from the
+charge shared in ph5. The transfer bench measures STF, k and the LSB at every corner.
 
 Timing
 ------
 
 A conversion is 20 slots of one CLK period. A slot starts on a rising edge, and its falling edge
-is at half a slot. After reset release the first rising edge starts slot 0.
+is at half a slot. The sample is taken on the bottom plates: the top charge freezes when the top
+switch opens at slot 2, half a slot before the input switches open. While RST_N is low the top
+switch, ph1 and ph3 are held on and every clock gate is still, so the first conversion after
+release starts from a cleared FIR. After reset release the first rising edge starts slot 0.
 
 .. list-table::
    :header-rows: 1
@@ -69,9 +73,17 @@ is at half a slot. After reset release the first rising edge starts slot 0.
    * - Slots
      - Phase
      - Action
+   * - 0 to 2
+     - pht
+     - top switch on: TOPP and TOPN shorted and on VCM
    * - 0 to 2.5
      - sample
-     - bootstrapped input switches on, CDAC halves at VREF and VSS, FIDA reservoir recharge
+     - bootstrapped input switches on: every CDAC bottom plate of a side on its input, FIDA
+       reservoir recharge
+   * - 3 to 19.5
+     - drive
+     - CDAC drivers on: half A of every bit to VREF and half B to VSS at slot 3, then the
+       decisions. The drivers float from 19.5 to 3 of the next conversion.
    * - 3 to 3.5
      - ph5
      - Cres1 straight and Cd crossed onto the top plates
@@ -104,16 +116,20 @@ TRIM[3:0] sets the FIDA reservoir, so it scales both feedback taps together. The
 part is the one that minimises the larger of the errors of G * beta1 against 1.949 and
 G * beta2 * gamma against 1. The benches pick it per corner with the same search.
 
-Conversion
-----------
+Layout
+------
 
-.. figure:: figures/conversion.png
+The FIDA and the FIR network are drawn in Magic (layout/), pass the kit's DRC and match their
+schematics in LVS, and every bench of the converter simulates their extracted capacitance. The
+other leaves are simulated as schematics with estimated wire loads.
 
-   Differential top-plate voltage through one conversion at typical (the seventh after reset
-   release, input near +0.85 FS), and its common mode below. Drawn by ``python3 -m nsadc.plots``
-   from the converter bench of the sign-off run of 2026-12-19, the last complete conversion
-   before that run stopped.
+.. figure:: figures/fida_layout.png
 
-The top plates track the input until slot 2.5. In ph5 the two taps move them to about 0.74 of
-the input plus the shaped error of the last two conversions. The decisions from slot 4 walk
-them towards zero, and the residue left after slot 15 is what the FIDA amplifies in ph4.
+   FIDA: the reservoir array of 14 x 14 um MIM units at the top, the output stage below it.
+   Drawn by ``make figures`` from ``make layout``.
+
+.. figure:: figures/fir_network_layout.png
+
+   FIR network: the common-centroid array of Cres1, Cres2 and Cd with its dummy ring at the top,
+   then the switches, the four bootstrap circuits and the four gate boosters. Drawn by
+   ``make figures`` from ``make layout``.

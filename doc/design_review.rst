@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading it against the requirements, working
 concrete cases through it (headroom, range, stability and start-up at the worst corner, the
 logic's sequences, the CPU time of the longest run) and recomputing its budgets. A second
-reading of the plan added cases C1 to C4. Each finding below names the test or run that
+reading of the plan added cases C1 to C4, and the review of the move to bottom-plate
+sampling added R14 to R19. Each finding below names the test or run that
 covers it, or the part that it still waits for. Figures are from the runs named in the
 results table of the README.
 
@@ -30,10 +31,13 @@ results table of the README.
      - At fast_hot the off sampling switch on the low input leaks into its top plate, an odd,
        input-dependent error that no block figure shows.
      - blocking
-     - A cross-coupled dummy off switch from the other input on each top plate. Hold droop at
-       +-0.9 FS measured at every corner.
-     - coefficients bench, droop_pos_lsb and droop_neg_lsb at every corner: -0.19 and 0.15 LSB
-       at fast_hot with the top plates held at +-0.9 FS, under 0.002 LSB at the other corners.
+     - First a cross-coupled dummy off switch on each top plate. Since the move to
+       bottom-plate sampling the off input switches sit on bottom plates that the drivers
+       hold, and the top plates see only the off top switch and the ph5 switches with their
+       dummies.
+     - transfer bench: the residue read at slot 15.5 through whole conversions carries any
+       droop into the fitted transfer at every corner. model_agreement at fast_hot waits for
+       the model.
    * - R3
      - The StrongARM latch with minimum lengths regenerates in weak inversion at slow_cold
        (4 tau near 3.6 ns against 2 ns).
@@ -102,10 +106,9 @@ results table of the README.
      - The model takes STF, LSB and droop as single figures, so a cubic term of the
        top-plate gate capacitance (near -65 dBc) passes every row while SNDR falls to about 65 dB.
      - major
-     - Sampling, ph5 and hold simulated at nine DC inputs across +-0.9 FS, fitted with odd and
-       even terms.
-     - coefficients bench, own rows sampling_hd2 and sampling_hd3. HD3 is -65.5 dBc at
-       fast_hot and appears when the bootstrapped sampling switch opens. Still open, listed.
+     - The static transfer through whole conversions at 17 DC inputs across +-0.9 FS, fitted
+       with odd and even terms.
+     - transfer bench, own rows sampling_hd2 and sampling_hd3 at every corner.
    * - C2
      - With the error feedback reversed or missing the whole-converter rows still pass, since
        the SAR resolves every Vx and 8-conversion means barely move.
@@ -127,3 +130,57 @@ results table of the README.
        and the controller take their edges from one table.
      - logic bench (ph4 edges). The fida, coefficients and convert benches take their edges from
        the same table.
+   * - R14
+     - Top-plate sampling: the bootstrapped switch's charge injection depends on the input,
+       -69.4 dBc of HD3 at typ from the switch alone, so the SNDR rows cannot be met.
+     - blocking
+     - Bottom-plate sampling. The top switch at VCM opens first, the input switches on the
+       bottom plates open next, and the drivers force every half afterwards.
+     - transfer bench (static transfer through whole conversions at 17 DC inputs), own rows
+       sampling_hd2 and sampling_hd3 at every corner. The model's SNDR rows wait for the model.
+   * - R15
+     - Top switch and input switches opening on one edge return the input switches'
+       injection, and drivers released on the edge that closes the input switches short the
+       input to VREF and VSS.
+     - major
+     - pht 0 to 2, sample 0 to 2.5, drive 3 to 19.5 and floating from 19.5 to 3.
+     - logic bench: pht falls strictly before sample falls, drive is off strictly before sample
+       rises and comes on only after sample has fallen, each edge at its instant of the
+       timing table, RTL and gate level.
+   * - R16
+     - ph5 opens with the signal on the top plates, so a fraction of the nonlinear top-node
+       charge stays in the code, and the off shorting device leaks exponentially in the signal
+       at fast_hot.
+     - major
+     - Even part of the top-node capacitance within about 9 fF over VCM +- 0.35 V. FIDA gates
+       on the top plates only in ph4. Shorting device sized for under 7 nA at fast_hot.
+     - top_cv bench, own row top_cv_even (9 fF) at every corner. The top switch's leakage deck
+       (benches/design/top_switch_leak.sp): 1.33 nA averaged over slots 3 to 5 at fast_hot with
+       a full-scale sample. The static transfer with ph5 held off showed that ph5's switches,
+       not the top-node capacitance, set the third harmonic, and they were narrowed to 1 um.
+   * - R17
+     - At reltol 1e-4 a node is solved to about 50 uV while a -85 dBc cubic leaves only
+       +-38 uV after the best line.
+     - major
+     - 17 DC inputs, the transfer bench at reltol 1e-5 and vntol 1 uV, and a run at reltol
+       3e-6 that must move the fitted cubic by under 15 uV.
+     - transfer bench at reltol 1e-5 (figure cubic_uv). The convergence runs are recorded in
+       Convergence of the precision benches (make convergence).
+   * - R18
+     - With bottom-plate sampling the code gain is 520 STF/VREF, not the top-plate formula,
+       so a model built on the old gain misses model_agreement by about 10 codes at 0.85 FS.
+     - minor
+     - Formula corrected, k measured beside STF and the LSB, and the model's input gain taken
+       from the fitted transfer.
+     - transfer bench prints stf, k, lsb_mv and code_gain_per_v at every corner.
+       model_agreement waits for the model.
+   * - R19
+     - The converter bench at reltol 1e-4 is about 38 minutes a corner, and three corners take
+       76 minutes on two cores before anything else.
+     - minor
+     - The converter runs at the loosest options whose codes equal a tight run's, and CI is held
+       to 200 core-minutes with no bench over 30 minutes of CPU.
+     - Run time of the benches records every bench's CPU time. Not met yet, see the pending
+       list: the converter does not run through at typ with its loose options, and the block
+       benches alone exceed the budget.
+

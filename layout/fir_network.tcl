@@ -151,8 +151,8 @@ set columns $half
 for {set column 12} {$column < 24} {incr column} {
     lappend columns [dict get $partner [lindex $half [expr {23 - $column}]]]
 }
-set units {22 21 23 22 23 22 22 22 22 22 22 22 22 22 22 22 22 22 22 23 22 23 21 22}
-set slots 23
+set units {14 14 15 15 15 15 14 14 14 14 14 14 14 14 14 14 14 14 15 15 15 15 14 14}
+set slots 15
 set pitch 4.1
 
 set y [lay::channel caps [expr {$y + 0.6}] 8]

@@ -73,14 +73,16 @@ def run(bench: str, setting: str) -> dict:
     if bench not in SETTINGS or setting not in SETTINGS[bench]:
         raise KeyError(f"no convergence setting {bench}/{setting}")
     environment = dict(os.environ, **SETTINGS[bench][setting])
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--samples", "0"],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RuntimeError(f"signoff sim {bench} exited {done.returncode}:\n{done.stderr[-2000:]}")
-    figures = parse(done.stdout, bench)
-    log = ROOT / "build" / "signoff" / f"nsadc.sim.{bench}" / "spec" / bench / CORNER / "command.log"
+    # signoff sim exits 1 when a row is missed; the run counts as long as the bench printed
+    out = STORE / "runs" / f"{bench}-{setting}"
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--samples", "0",
+                           "--out", str(out)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    try:
+        figures = parse(done.stdout, bench)
+    except ValueError as error:
+        raise RuntimeError(f"signoff sim {bench} exited {done.returncode}:\n{done.stdout[-2000:]}") from error
+    log = out / "spec" / bench / CORNER / "command.log"
     record = {"figures": figures, "series": series(log.read_text()) if log.is_file() else {}}
-    STORE.mkdir(parents=True, exist_ok=True)
     (STORE / f"{bench}-{setting}.json").write_text(json.dumps(record, indent=1))
     return record
 

@@ -17,14 +17,13 @@ BENCHES = {
 
 
 def run(bench: str, corner: str) -> dict:
+    # signoff sim exits 1 when a row is missed, which is recorded here, not an error
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
                           cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        return {"error": f"signoff sim exited {done.returncode}"}
     try:
         return parse(done.stdout, bench, corner)
-    except ValueError as error:
-        return {"error": str(error)}
+    except ValueError:
+        return {"error": f"signoff sim exited {done.returncode} and printed no figures"}
 
 
 def table(results: dict) -> str:
