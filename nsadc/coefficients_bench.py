@@ -113,23 +113,37 @@ def taps(runs: dict) -> dict:
 
 
 def fit_tau0(times_ns, gains) -> tuple:
-    """Amplitude and tau0 of G(t) = a ln(1 + t/tau0), least squares."""
+    """Amplitude, tau0 and start delay of G(t) = a ln(1 + (t - delay)/tau0), least squares.
+
+    The drawn FIDA's enable logic can start the amplifier a few ns into ph4, so the points
+    before the gain turns positive and rising are left out and the delay is fitted too.
+    """
     t = np.asarray(times_ns, dtype=float)
     g = np.asarray(gains, dtype=float)
     if t.shape != g.shape or t.size < 4 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(g))):
         raise ValueError("need four or more finite (time, gain) pairs")
-    if np.any(t <= 0) or np.any(np.diff(t) <= 0) or np.any(np.diff(g) <= 0):
-        raise ValueError("times and gains must rise from t > 0")
+    if np.any(t <= 0) or np.any(np.diff(t) <= 0):
+        raise ValueError("times must rise from t > 0")
+    first = t.size - 1
+    while first > 0 and g[first - 1] > 0 and g[first - 1] < g[first]:
+        first -= 1
+    if g[first] <= 0 or t.size - first < 4:
+        raise ValueError("fewer than four points where the gain is positive and rising")
+    t, g = t[first:], g[first:]
 
-    def residual(log_tau):
-        shape = np.log1p(t / math.exp(log_tau))
+    def residual(log_tau, delay):
+        shape = np.log1p((t - delay) / math.exp(log_tau))
         amplitude = shape @ g / (shape @ shape)
         return float(np.sum((g - amplitude * shape) ** 2)), amplitude
 
-    best = minimize_scalar(lambda x: residual(x)[0], bounds=(math.log(0.01), math.log(1000.0)),
-                           method="bounded", options={"xatol": 1e-6})
-    tau0 = math.exp(best.x)
-    return residual(best.x)[1], tau0
+    best = None
+    for delay in np.linspace(0.0, 0.999 * t[0], 201):
+        fit = minimize_scalar(lambda x: residual(x, delay)[0], bounds=(math.log(0.01), math.log(1000.0)),
+                              method="bounded", options={"xatol": 1e-6})
+        if best is None or fit.fun < best[0]:
+            best = (fit.fun, fit.x, delay)
+    _, log_tau, delay = best
+    return residual(log_tau, delay)[1], math.exp(log_tau), float(delay)
 
 
 # DECKS
@@ -255,7 +269,7 @@ def residue_measures(conversion: int, times=()) -> list:
 def measure_gain(code: int) -> dict:
     """G at CODE from two conversions of opposite residue with ph5 held low.
 
-    Also G(t) through ph4 and the fit of a ln(1 + t/tau0) to it.
+    Also G(t) through ph4 and the fit of a ln(1 + (t - delay)/tau0) to it.
     """
     body = stimulus([RESIDUE_V, -RESIDUE_V], code, skip={"ph5": (0, 1)})
     measures = [(f"{name}_c{k}", vector, time) for k in (0, 1)
@@ -270,7 +284,7 @@ def measure_gain(code: int) -> dict:
     result["gain_t"] = [slope(first[f"cres1_t{t}"] - first["cres1_before"],
                               second[f"cres1_t{t}"] - second["cres1_before"], first["vres"], second["vres"])
                         for t in GAIN_TIMES_NS]
-    result["amplitude"], result["tau0_ns"] = fit_tau0(GAIN_TIMES_NS, result["gain_t"])
+    result["amplitude"], result["tau0_ns"], result["delay_ns"] = fit_tau0(GAIN_TIMES_NS, result["gain_t"])
     return result
 
 

@@ -29,6 +29,7 @@ def main() -> int:
     print(f"gain_code0 = {gains[0]['gain']:.4f}")
     print(f"gain_code15 = {gains[15]['gain']:.4f}")
     print(f"tau0_ns_code15 = {gains[15]['tau0_ns']:.3f}")
+    print(f"delay_ns_code15 = {gains[15]['delay_ns']:.3f}")
     return 0
 
 

@@ -60,9 +60,20 @@ def test_gain_from_two_conversions_cancels_the_fida_offset():
 def test_fit_tau0_recovers_a_log_law(tau0):
     times = np.array(bench.GAIN_TIMES_NS, dtype=float)
     gains = 5.5 * np.log1p(times / tau0)
-    amplitude, fitted = bench.fit_tau0(times, gains)
+    amplitude, fitted, delay = bench.fit_tau0(times, gains)
     assert fitted == pytest.approx(tau0, rel=1e-3)
     assert amplitude == pytest.approx(5.5, rel=1e-3)
+    assert delay == pytest.approx(0.0, abs=0.02)
+
+
+@pytest.mark.parametrize("delay", [1.3, 4.5])
+def test_fit_tau0_finds_a_late_start(delay):
+    times = np.array(bench.GAIN_TIMES_NS, dtype=float)
+    gains = np.where(times > delay, 5.5 * np.log1p(np.clip(times - delay, 0, None) / 6.0), -0.01)
+    amplitude, fitted, found = bench.fit_tau0(times, gains)
+    assert found == pytest.approx(delay, abs=0.05)
+    assert fitted == pytest.approx(6.0, rel=0.02)
+    assert amplitude == pytest.approx(5.5, rel=0.02)
 
 
 def test_fit_tau0_rejects_bad_input():
@@ -72,6 +83,8 @@ def test_fit_tau0_rejects_bad_input():
         bench.fit_tau0([2, 4, 6, 10], [1, 2, math.nan, 4])
     with pytest.raises(ValueError):
         bench.fit_tau0([2, 4, 6, 10], [4, 3, 2, 1])
+    with pytest.raises(ValueError):
+        bench.fit_tau0([2, 4, 6, 10, 15], [-1, -2, 1, 2, 3])
 
 
 def test_trim_bits():

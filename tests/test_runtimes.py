@@ -37,3 +37,13 @@ def test_log_older_than_command_fails(tmp_path):
     make_run(tmp_path, "convert", "typ", -5)
     with pytest.raises(ValueError):
         runtimes.durations(tmp_path)
+
+
+def test_main_lists_every_configuration_and_the_total(tmp_path):
+    make_run(tmp_path / "nsadc" / "spec", "convert", "typ", 1500)
+    make_run(tmp_path / "fida" / "spec", "fida", "typ", 300)
+    out = tmp_path / "runtimes.rst"
+    assert runtimes.main(["runtimes", str(out), "a run", str(tmp_path / "nsadc"), str(tmp_path / "fida")]) == 0
+    text = out.read_text()
+    assert "nsadc convert" in text and "fida fida" in text and "30 minutes of one core" in text
+    assert runtimes.main(["runtimes", str(out), "a run"]) == 2
