@@ -49,8 +49,9 @@ Sampling
   voltage (VCM), and the input switches open half a slot later onto plates that the drivers
   then force to VREF or VSS.
 - With bottom-plate sampling the first static transfer read -85.5 dBc of HD3 at typ (17 DC
-  inputs, reltol 1e-4), at the limit. A run with ph5 held off read -92.7 dBc, so the third
-  harmonic came from ph5. The ph5 switches open while the top plates carry the signal, and
+  inputs, reltol 1e-4, on the schematic FIR network of 87 and 89 units), at the limit. This
+  run and the two below were scratch runs of the bench code, not sign-off runs. A run with
+  ph5 held off read -92.7 dBc, so the third harmonic came from ph5. The ph5 switches open while the top plates carry the signal, and
   their channel charge follows the body effect, which is odd in the signal. Shrinking M5
   and its dummy from 4 um to 1 um gave -94.9 dBc at nine inputs. Their on-resistance, about
   1 kohm at slow_cold, still settles the share within the 10 ns of ph5.
@@ -59,6 +60,36 @@ Sampling
   plates settle 0.1 to 0.2 V low (typ, 0.05 V and 0.95 V inputs). The top plates float by
   then and the drivers force the bottom plates at slot 3, so the sample is not affected, but
   the source sees a kick every conversion. Not changed yet.
+- The static transfer through whole conversions (transfer bench, 17 DC inputs across
+  +-0.9 FS, reltol 1e-5) reads the top plates at each stage. In the clean-clone CI run of
+  2026-12-20:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Stage
+       - slow_cold
+       - typ
+       - fast_hot
+     * - spread of the top plates over the 17 inputs once the top switch is open (slot 2.25)
+       - 99 uV
+       - 43 uV
+       - 38 uV
+     * - HD3 of the top plates after the drivers' step and ph5 (slot 3.9)
+       - -90.2 dBc
+       - -80.2 dBc
+       - -73.3 dBc
+     * - HD3 of code plus residue at the end of the conversion
+       - -90.0 dBc
+       - -80.5 dBc
+       - -72.8 dBc
+
+  The third harmonic is already on the top plates after ph5, and the decisions add nothing
+  to it. The top switch's opening leaves under 0.1 mV of spread, which is linear in the input.
+  A scratch run of the same static transfer at nine inputs and reltol 1e-4, on the schematic
+  FIR network (87 and 89 units, 1 um ph5 switches) and an earlier 10 um top switch, read
+  -94.9 dBc at typ. With the drawn, resized FIR network the bench reads -80.5 dBc, so the
+  drawn network and its bootstrap circuits are the first place to look. Not resolved yet.
 
 Bootstrapped switch
 -------------------

@@ -8,56 +8,63 @@ gain near 16, so the chip's decimator sees the noise pushed out of 156.25 kHz (O
 78.125 kHz (OSR 16). Full scale is 2.0 Vppd against VREF = 1.0 V.
 
 ```
- INP ─[bootstrap_switch]─┬─ TOPP ─┬─ cdac (P) ──────────┐
-                         │        ├─ comparator ─► sar_controller ─► DOUT[10:0], DVALID
- INN ─[bootstrap_switch]─┼─ TOPN ─┼─ cdac (N)    ▲ CMPCLK   │ phases, POS/NEG
-                         │        └─ fida (G≈16, TRIM[3:0]) ─► Cres1, Cres2
-                         └──── ph5: Cres1 straight, Cd crossed ◄── Cd ◄─ph2─ Cres2   (fir_network)
+            ┌──── top_switch (pht): TOPP, TOPN shorted and on VCM ───────────────────────┐
+ INP ─[bootstrap_switch]─► input switches ─► bottom plates  cdac (P) ── TOPP ─┬─ comparator ─► sar_controller ─► DOUT[10:0], DVALID
+ INN ─[bootstrap_switch]─► input switches ─► bottom plates  cdac (N) ── TOPN ─┤   ▲ CMPCLK      │ phases, POS/NEG, DRIVE
+                                                                               └─► fida (G≈16, TRIM[3:0]) ─► Cres1, Cres2
+                          ph5: Cres1 straight, Cd crossed onto TOPP/TOPN ◄── Cd ◄─ph2─ Cres2   (fir_network)
 ```
 
-After sampling, ph5 shares Cres1 (holding G·Vres(n−1)) straight and Cd (holding γ·G·Vres(n−2))
-crossed with the CDAC, so the quantizer sees Vx(n) = STF·Vin(n) + Gβ1·Vres(n−1) − Gβ2γ·Vres(n−2)
-and the noise transfer is NTF(z) = 1 − Gβ1·z⁻¹ + Gβ2γ·z⁻², with Gβ1 = 1.949 and Gβ2γ = 1 for
-the OSR-8 optimum zeros.
+The input is sampled on the bottom plates of the CDAC while the top switch holds both top plates
+on VCM. The top switch opens first (slot 2), the input switches half a slot later, and the
+three-state drivers then force every half to VREF or VSS. In ph5, Cres1 (holding G·Vres(n−1))
+shares straight and Cd (holding γ·G·Vres(n−2)) crossed with the top plates, so the quantizer sees
+Vx(n) = STF·Vin(n) + Gβ1·Vres(n−1) − Gβ2γ·Vres(n−2), and the noise transfer is
+NTF(z) = 1 − Gβ1·z⁻¹ + Gβ2γ·z⁻², with Gβ1 = 1.949 and Gβ2γ = 1 for the OSR-8 optimum zeros.
+DOUT rises with INP − INN.
 
 ## Results
 
-Figures from the sign-off run of 2026-12-19 (`signoff run signoff/nsadc.toml -j 8` on the first
-commit's tree), schematics with estimated wire loads, no layout yet. Worst corner unless a
-corner is named. Every gate length is read from the document Threshold voltage against gate
-length, and the CPU time of each bench run is in Run time of the benches.
+Figures from the clean-clone CI run of 2026-12-20 (`bash .ci/run` in a fresh clone of commit
+"FIDA tau0 fit with a start delay, runtimes over every configuration, pending list from the first
+clean-clone run", 8 cores). The FIDA and the FIR network are simulated from their extracted
+layouts (capacitance only), every other leaf from its schematic with estimated wire loads.
+Worst corner unless a corner is named.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| FIDA gain after trim | 14.5 to 17.5 | 15.56 (slow_cold, code 7) to 15.89 (typ, code 4) | met |
-| FIDA gain after trim, 8 mismatch samples at typ | 14.5 to 17.5 | 15.69 to 15.95 | met |
-| G·β1 after trim | 1.852 to 2.046 | 1.951 to 1.980 | met |
-| G·β2γ after trim | 0.95 to 1.05 | 0.991 to 1.005 | met |
-| G·β1 and G·β2γ, 8 mismatch samples at typ | as above | 1.977 to 1.983, 1.003 to 1.006 | met |
+| FIDA gain after trim (extracted FIDA and FIR network) | 14.5 to 17.5 | 16.72 (fast_hot, code 11), 16.80 (typ, code 4), 17.17 (slow_cold, code 9) | met |
+| FIDA gain after trim, 8 mismatch samples at typ | 14.5 to 17.5 | 16.68 to 17.07 | met |
+| FIDA gain after trim, 2 samples each at slow_cold and fast_hot (own row) | 14.5 to 17.5 | 14.66 to 16.73 | met |
+| G·β1 after trim | 1.852 to 2.046 | 1.958 (typ, slow_cold) to 1.980 (fast_hot) | met |
+| G·β2γ after trim | 0.95 to 1.05 | 0.978 (fast_hot) to 0.987 (slow_cold) | met |
+| G·β1 and G·β2γ, 8 mismatch samples at typ | as above | 1.953 to 1.994, 0.980 to 1.000 | met |
+| G·β1 and G·β2γ, 2 samples each at slow_cold and fast_hot (own rows) | as above | 1.950 to 1.990, 0.979 to 0.985 | met |
+| FIDA gain with one code (4) at every corner (stretch) | 12 to 20 | 15.44 (fast_hot) to 16.80 (typ) | met |
 | comparator decision at 1 mV | 2 ns | 1.28 ns at slow_cold (0.75 typ, 0.58 fast_hot) | met |
-| controller bench and reset test (Icarus, RTL and gate level) | 0 | 0 failures, 0 unknown outputs | met |
-| FIDA gain with one code at every corner (stretch) | 12 to 20 | 14.41 to 15.89 | met |
-| sampling, ph5 and hold HD2 at -1 dBFS (own row) | -85 dBc | -93.4 dBc | met |
-| sampling, ph5 and hold HD3 at -1 dBFS (own row) | -85 dBc | -65.5 dBc (fast_hot), -69.4 best | not met |
-| whole converter at typ: track error over 8 conversions | 1 LSB | 0.51 LSB | met |
-| whole converter at typ: largest residue, start-up, power | 1 LSB, 2, 160 uW | 0.99 LSB, 0 conversions, 78 uW | met |
-| whole converter at slow_cold and fast_hot | as above | the simulation stops with 'timestep too small' (403 ns, 1.79 us) | not met |
-| loop equation after ph5 (own row) | 0.2 LSB | 0.49 LSB at typ | not met |
+| even part of the top-node capacitance over VCM ± 0.35 V (own row) | 9 fF | 0.07 fF (fast_hot) | met |
+| controller bench and reset test (Icarus, RTL and gate level) | 0 | 0 failures in 6,856 checks, 0 unknown outputs | met |
+| static transfer through whole conversions, HD2 at -1 dBFS (own row) | -85 dBc | -88.2 (slow_cold), -82.0 (typ), -81.6 (fast_hot) | not met |
+| static transfer through whole conversions, HD3 at -1 dBFS (own row) | -85 dBc | -90.0 (slow_cold), -80.5 (typ), -72.8 (fast_hot) | not met |
+| whole converter: track error, residues, start-up, power, loop equation | 1 LSB, 1 LSB, 2, 160 uW, 0.2 LSB | the bench stops with 'timestep too small' (443 ns at slow_cold, 2.18 us at typ) | not met |
 | model agreement, SNDR at OSR 8 and 16, controller flow rows | | not built yet | open |
 
-The whole-converter figures at typ come from a run of the converter bench's own deck with
-the bench's present simulator tolerances (vntol 0.1 mV, abstol 1 nA, gear), made on the same
-machine after the sign-off run above. ngspice is deterministic, and CI runs that deck again.
-With tighter tolerances the same deck stopped with 'timestep too small', and a 1 fF shunt on
-every node, which ran through, enlarges every FIR unit by 16 % through the node inside the
-kit's MIM model, so those runs give no figures of this design. The design notes (Design
-failures and their fixes, Controller) list what was tried. Everything not met is in
-`signoff/pending` with its reason, and CI prints it.
+The transfer bench also gives STF 0.7135, k 0.9669 and an LSB of 1.859 mV at the top plates at
+typ (0.7213, 0.9696, 1.864 mV at slow_cold; 0.7041, 0.9635, 1.852 mV at fast_hot), and a static
+offset of about 4.4 LSB. The drawn FIDA's tau0 at code 15 is 6.5 ns after a 4.7 ns start delay at
+slow_cold, inside the 60 ns of ph4. The two drawn blocks pass the kit's DRC and LVS in their own
+configurations (signoff/fida.toml and signoff/fir_network.toml), and the planted Cres1 unit on the
+wrong net fails LVS there. Their rows are open because the benches that judge them also run the
+leaves that are not drawn yet.
+
+Everything not met is in `signoff/pending` with its reason, and CI prints it. The simulator
+options of the coefficients, fida and transfer benches were chosen by the convergence runs
+recorded in Convergence of the precision benches. The converter bench has no such record yet.
 
 ## Set-up and use
 
 On a fresh machine of this project's kind (IHP SG13G2 in `$PDK_ROOT`, ngspice, xschem, Yosys,
-Icarus Verilog and signoff on the path), two commands do all set-up:
+Icarus Verilog, Magic, Netgen, KLayout and signoff on the path), two commands do all set-up:
 
 ```
 bash .ci/run          # main job: builds everything, runs the tests, then signoff on the whole converter
@@ -65,11 +72,14 @@ make test             # the tests alone (installs the Python packages, builds ne
 ```
 
 `.ci/run` installs what it uses (Debian packages that are missing, and the Python packages of
-requirements.txt), then runs `make test` and `signoff run signoff/nsadc.toml`, and prints
-`signoff/pending`. A clean-clone run of `.ci/run` (empty HOME, beside a copy of the shared
-folder) took 2931 s of wall time on 8 cores on 2026-12-20 and ended SIGNOFF OPEN; its converter
-run at typ gave the same codes and figures as the results above. While designing, one bench at one corner runs as
-`signoff sim signoff/nsadc.toml BENCH --corner typ`.
+requirements.txt), then runs `make test` and `signoff run` on the three configurations side by
+side (signoff/nsadc.toml for the whole converter, signoff/fida.toml and signoff/fir_network.toml
+for the two drawn blocks), and prints `signoff/pending`. The clean-clone run named above took WALLTIME of wall time on 8 cores and ended SIGNOFF OPEN for all three configurations. While designing, one bench at
+one corner runs as `signoff sim signoff/nsadc.toml BENCH --corner typ`.
+
+Recorded runs that CI does not repeat: `make convergence` (simulator options of the precision
+benches), `make skewed` (the core at the sf and fs corners), `make headroom` (the threshold
+table) and `make figures` (the layout pictures).
 
 signoff is a tool this project needs: it is the sign-off, and it is installed on the machine,
 not in this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -79,15 +89,17 @@ not in this repository. Its last line is the verdict, and only `SIGNOFF PASS` is
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf schematics: bootstrap_switch, gate_booster, cdac, comparator, fida, fir_network |
+| `xschem/` | leaf schematics: bootstrap_switch, gate_booster, top_switch, cdac (written by make_cdac.py), comparator, fida, fir_network |
+| `layout/` | Magic Tcl scripts of the drawn fida and fir_network, and the picture script |
 | `spice/nsadc.spice` | hand-written analog core (`nsadc_core`) and top level (`nsadc`) |
-| `rtl/sar_controller.sv` | slot sequencer, SAR register and phases |
+| `rtl/sar_controller.sv` | slot sequencer, SAR register, phases and clock gates |
 | `synth/` | Yosys script and the writer of the controller's SPICE netlist |
-| `benches/` | comparator deck, threshold deck, controller testbench, design decks |
-| `nsadc/` | bench commands and measurement code (trim, coefficients, converter figures, plots) |
-| `signoff/` | configuration, the locked limits (an unchanged copy) and the pending list |
-| `tests/` | unit tests of the measurement code and planted faults |
-| `doc/` | datasheet, threshold table, design review, design notes, CPU times |
+| `benches/` | comparator and top-node C-V decks, threshold deck, controller testbench, design decks, skewed-corner configuration |
+| `nsadc/` | bench commands and measurement code (trim, coefficients, static transfer, converter, convergence, run times) |
+| `signoff/` | configurations, the locked limits (an unchanged copy) and the pending list |
+| `tests/` | unit tests of the measurement code and the controller, and the planted faults |
+| `doc/` | datasheet, threshold table, design review, design notes, convergence record, CPU times |
 
-The threshold table and the controller netlist are generated: `make headroom` and
-`make controller`.
+The threshold table, the CDAC schematic, the controller netlist, the layouts and their pictures
+are generated: `make headroom`, `python3 xschem/make_cdac.py`, `make controller`, `make layout`
+and `make figures`.
