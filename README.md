@@ -46,7 +46,7 @@ Worst corner unless a corner is named.
 | controller bench and reset test (Icarus, RTL and gate level) | 0 | 0 failures in 6,856 checks, 0 unknown outputs | met |
 | static transfer through whole conversions, HD2 at -1 dBFS (own row) | -85 dBc | -88.2 (slow_cold), -82.0 (typ), -81.6 (fast_hot) | not met |
 | static transfer through whole conversions, HD3 at -1 dBFS (own row) | -85 dBc | -90.0 (slow_cold), -80.5 (typ), -72.8 (fast_hot) | not met |
-| whole converter: track error, residues, start-up, power, loop equation | 1 LSB, 1 LSB, 2, 160 uW, 0.2 LSB | the bench stops with 'timestep too small' (443 ns at slow_cold, 2.18 us at typ) | not met |
+| whole converter: track error, residues, start-up, power, loop equation | 1 LSB, 1 LSB, 2, 160 uW, 0.2 LSB | the bench stops with 'timestep too small' (443 ns at slow_cold, 2.18 us at typ) or runs past its 3000 s ngspice limit (fast_hot) | not met |
 | model agreement, SNDR at OSR 8 and 16, controller flow rows | | not built yet | open |
 
 The transfer bench also gives STF 0.7135, k 0.9669 and an LSB of 1.859 mV at the top plates at
