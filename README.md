@@ -74,7 +74,7 @@ make test             # the tests alone (installs the Python packages, builds ne
 `.ci/run` installs what it uses (Debian packages that are missing, and the Python packages of
 requirements.txt), then runs `make test` and `signoff run` on the three configurations side by
 side (signoff/nsadc.toml for the whole converter, signoff/fida.toml and signoff/fir_network.toml
-for the two drawn blocks), and prints `signoff/pending`. The clean-clone run named above took WALLTIME of wall time on 8 cores and ended SIGNOFF OPEN for all three configurations. While designing, one bench at
+for the two drawn blocks), and prints `signoff/pending`. The clean-clone run named above took 5441 s of wall time on 8 cores, with other simulations beside it for its first hour, and ended SIGNOFF OPEN for all three configurations with exit 0. On a machine of two cores it would not end within two hours (see the pending list). While designing, one bench at
 one corner runs as `signoff sim signoff/nsadc.toml BENCH --corner typ`.
 
 Recorded runs that CI does not repeat: `make convergence` (simulator options of the precision
