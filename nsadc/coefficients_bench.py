@@ -332,42 +332,45 @@ def measure_transfer(code: int, options=None) -> dict:
 
 # TRIM SEARCH
 
-def trim_search(start: int = 8) -> dict:
+# Tap ratios of the core at typ (coefficients bench, trim code 4). They only pick the
+# first code that the search measures.
+BETA1_GUESS = 0.1166
+BETA2_GAMMA_GUESS = 0.0584
+
+
+def trim_search() -> dict:
     """Trim code of this corner and sample, chosen on the transistors.
 
-    Both taps scale with G and with capacitor ratios that no trim code changes, so the taps
-    are measured once through three conversions at START, and every other code costs one
-    two-conversion run for G: the taps at a code are those at START times the ratio of the
-    two gains. The result carries those runs ("gains" by code, "coefficients" at START).
+    Gain runs at codes 0 and 15 give the gain curve; residue runs give the taps at the
+    codes that the search visits (trim.search). The result also carries the gain runs
+    ("gains" by code) and the residue runs ("taps" by code).
     """
-    coefficients = dict(measure_coefficients(start), code=start)
-    gains = {start: measure_gain(start)}
+    gains = {}
 
-    def measure(code):
-        if code not in gains:
-            gains[code] = measure_gain(code)
-        scale = gains[code]["gain"] / gains[start]["gain"]
-        return coefficients["g_beta1"] * scale, coefficients["g_beta2_gamma"] * scale
+    def gain_at(code):
+        gains[code] = measure_gain(code)
+        return gains[code]["gain"]
 
-    result = trim.choose_code(measure)
-    result.update(gain=gains[result["code"]]["gain"], gains=gains, coefficients=coefficients)
+    def taps_at(code):
+        taps = measure_coefficients(code)
+        return taps["gain"], taps["g_beta1"], taps["g_beta2_gamma"]
+
+    result = trim.search(gain_at, taps_at, BETA1_GUESS, BETA2_GAMMA_GUESS)
+    result["gains"] = gains
     return result
 
 
 def main() -> int:
     try:
         chosen = trim_search()
-        code = chosen["code"]
-        coefficients = chosen["coefficients"]
-        if coefficients["code"] != code:
-            coefficients = dict(measure_coefficients(code), code=code)
     except (sim.SimulationError, ValueError, RuntimeError) as error:
         print(f"coefficients bench failed: {error}", file=sys.stderr)
         return 1
-    print(f"trim_code = {code}")
+    print(f"trim_code = {chosen['code']}")
     print(f"gain = {chosen['gain']:.4f}")
-    print(f"g_beta1 = {coefficients['g_beta1']:.5f}")
-    print(f"g_beta2_gamma = {coefficients['g_beta2_gamma']:.5f}")
+    print(f"g_beta1 = {chosen['g_beta1']:.5f}")
+    print(f"g_beta2_gamma = {chosen['g_beta2_gamma']:.5f}")
+    print(f"tap_runs = {len(chosen['taps'])}")
     return 0
 
 

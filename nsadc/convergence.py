@@ -21,7 +21,8 @@ SETTINGS = {
     "coefficients": {"own": {}, "half": {"NSADC_TOLERANCE_SCALE": "0.5"}},
     "fida": {"own": {}, "half": {"NSADC_TOLERANCE_SCALE": "0.5"}},
     "transfer": {"own": {}, "half": {"NSADC_TOLERANCE_SCALE": "0.5"}, "tight": {"NSADC_TOLERANCE_SCALE": "0.3"}},
-    "convert": {"own": {}, "reference": {"NSADC_CONVERT_OPTIONS": "reference"}},
+    "convert": {"own": {}, "reference": {"NSADC_CONVERT_OPTIONS": "reference",
+                                                "NSADC_TOLERANCE_SCALE": "0.1"}},
 }
 
 # figure: (allowed move, what the allowance is)

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from nsadc import coefficients_bench, convert, sim, timing, transfer_bench
+from nsadc import coefficients_bench, convert, sim, timing
 
 CONVERSIONS = 10
 RAMP_NS = 100.0
@@ -173,7 +173,7 @@ def measure(columns, time, vdd: float, stf: float, lsb: float, g_beta1: float, g
 def main() -> int:
     corner = sim.corner()
     chosen = coefficients_bench.trim_search()
-    transfer = coefficients_bench.measure_transfer(chosen["code"], transfer_bench.OPTIONS)
+    transfer = coefficients_bench.measure_transfer(chosen["code"])
     output = sim.run(deck(corner, chosen["code"]), "convert")
     time, columns = read_table(sim.workdir() / "convert.dat")
     result = measure(columns, time, corner["vdd"], transfer["stf"], transfer["lsb_v"],

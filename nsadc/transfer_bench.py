@@ -120,7 +120,7 @@ def measure_static(stf: float, lsb_v: float) -> dict:
 
 def main() -> int:
     try:
-        transfer = core.measure_transfer(TRIM_CODE, OPTIONS)
+        transfer = core.measure_transfer(TRIM_CODE)
         lsb_v = transfer["lsb_v"]
         static = measure_static(transfer["stf"], lsb_v)
         levels = static["levels"]

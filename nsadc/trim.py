@@ -1,10 +1,14 @@
 """Choice of the FIDA reservoir trim code from the two error-feedback coefficients."""
 import math
 
+import numpy as np
+
 CODES = range(16)
+ENDS = (CODES[0], CODES[-1])
 G_BETA1_TARGET = 1.949
 G_BETA2_GAMMA_TARGET = 1.0
-MAX_EVALUATIONS = 8
+MAX_TAP_RUNS = 3
+MARGIN = 0.005              # predicted error within which a neighbour is measured as well
 
 
 def coefficient_errors(g_beta1: float, g_beta2_gamma: float) -> tuple:
@@ -16,58 +20,80 @@ def worst_error(g_beta1: float, g_beta2_gamma: float) -> float:
     return max(abs(error) for error in coefficient_errors(g_beta1, g_beta2_gamma))
 
 
-def _checked(code: int, value) -> tuple:
+def _finite(label, values) -> tuple:
     try:
-        g_beta1, g_beta2_gamma = (float(item) for item in value)
+        numbers = tuple(float(value) for value in values)
     except (TypeError, ValueError) as error:
-        raise ValueError(f"code {code}: measurement {value!r} is not a pair of numbers") from error
-    if not (math.isfinite(g_beta1) and math.isfinite(g_beta2_gamma)):
-        raise ValueError(f"code {code}: measurement {value!r} is not finite")
-    return g_beta1, g_beta2_gamma
+        raise ValueError(f"{label}: {values!r} is not a set of numbers") from error
+    if not all(math.isfinite(number) for number in numbers):
+        raise ValueError(f"{label}: {values!r} is not finite")
+    return numbers
 
 
-def choose_code(measure) -> dict:
-    """Code 0..15 that minimises the larger coefficient error.
+def gain_curve(points: dict):
+    """G against code through measured (code: G) points.
 
-    MEASURE maps a code to (g_beta1, g_beta2_gamma). Both rise with the code, so the larger
-    error falls while the sum of the two signed errors is negative and rises after it turns
-    positive: a bisection finds that turn and the two codes beside it are compared.
+    The reservoir grows by one trim unit a code, so G is nearly linear in the code. A
+    quadratic through three or more points takes up the bend, a line serves two.
     """
-    seen = {}
+    if len(points) < 2:
+        raise ValueError("a gain curve needs two codes or more")
+    codes = np.array(sorted(points), dtype=float)
+    gains = np.array(_finite("gain curve", [points[code] for code in sorted(points)]))
+    if np.any(gains <= 0):
+        raise ValueError(f"non-positive gain in {points}")
+    order = min(2, len(points) - 1)
+    coefficients = np.polynomial.polynomial.polyfit(codes, gains, order)
+    return lambda code: float(np.polynomial.polynomial.polyval(code, coefficients))
 
-    def evaluate(code):
-        if code not in seen:
-            if len(seen) >= MAX_EVALUATIONS:
-                raise RuntimeError(f"trim search needed more than {MAX_EVALUATIONS} evaluations")
-            seen[code] = _checked(code, measure(code))
-        return seen[code]
 
-    def rising(code):
-        return sum(coefficient_errors(*evaluate(code))) >= 0.0
+def best_code(curve, beta1: float, beta2_gamma: float) -> int:
+    """Code whose predicted taps, G(code) times each ratio, have the smallest larger error."""
+    return min(CODES, key=lambda code: worst_error(curve(code) * beta1, curve(code) * beta2_gamma))
 
-    low, high = CODES[0], CODES[-1] + 1
-    while low < high:
-        middle = (low + high) // 2
-        if rising(middle):
-            high = middle
-        else:
-            low = middle + 1
-    candidates = [code for code in (low - 1, low) if code in CODES]
-    best = min(candidates, key=lambda code: worst_error(*evaluate(code)))
 
-    # a noisy or flat measurement can leave the best code one step further out
-    step = -1 if best == low - 1 else 1
-    while best + step in CODES and len(seen) < MAX_EVALUATIONS:
-        neighbour = best + step
-        if worst_error(*evaluate(neighbour)) >= worst_error(*evaluate(best)):
+def search(measure_gain, measure_taps, beta1_guess: float, beta2_gamma_guess: float) -> dict:
+    """Trim code of one corner and sample, from gain runs at both ends and tap runs.
+
+    MEASURE_GAIN maps a code to G. MEASURE_TAPS maps a code to (G, G*beta1, G*beta2*gamma).
+    The taps at a code are the ratios beta1 and beta2*gamma, which no code changes, times
+    G there. The ends of the trim give the gain curve, the guessed ratios the first code,
+    and each tap run refines both until the best code is one whose taps were measured.
+    """
+    gains = {code: _finite(f"gain at code {code}", [measure_gain(code)])[0] for code in ENDS}
+    taps = {}
+    code = best_code(gain_curve(gains), beta1_guess, beta2_gamma_guess)
+    while code not in taps:
+        if len(taps) == MAX_TAP_RUNS:
             break
-        best = neighbour
+        gain, g_beta1, g_beta2_gamma = _finite(f"taps at code {code}", measure_taps(code))
+        taps[code] = {"gain": gain, "g_beta1": g_beta1, "g_beta2_gamma": g_beta2_gamma}
+        points = {**gains, **{known: value["gain"] for known, value in taps.items()}}
+        code = best_code(gain_curve(points), g_beta1 / gain, g_beta2_gamma / gain)
+        # a line through the ends cannot show the bend next to them
+        if len(points) == 2 and code in taps:
+            code += 1 if code == ENDS[0] else -1
 
-    g_beta1, g_beta2_gamma = seen[best]
+    # a neighbour predicted within MARGIN of the measured code is measured too
+    if code in taps and len(taps) < MAX_TAP_RUNS:
+        measured = taps[code]
+        curve = gain_curve({**gains, **{known: value["gain"] for known, value in taps.items()}})
+        ratios = measured["g_beta1"] / measured["gain"], measured["g_beta2_gamma"] / measured["gain"]
+        neighbours = [near for near in (code - 1, code + 1) if near in CODES and near not in taps]
+        close = [near for near in neighbours
+                 if worst_error(curve(near) * ratios[0], curve(near) * ratios[1])
+                 < worst_error(measured["g_beta1"], measured["g_beta2_gamma"]) + MARGIN]
+        for near in close[:MAX_TAP_RUNS - len(taps)]:
+            gain, g_beta1, g_beta2_gamma = _finite(f"taps at code {near}", measure_taps(near))
+            taps[near] = {"gain": gain, "g_beta1": g_beta1, "g_beta2_gamma": g_beta2_gamma}
+    code = min(taps, key=lambda known: worst_error(taps[known]["g_beta1"], taps[known]["g_beta2_gamma"]))
+    chosen = taps[code]
     return {
-        "code": best,
-        "g_beta1": g_beta1,
-        "g_beta2_gamma": g_beta2_gamma,
-        "error": worst_error(g_beta1, g_beta2_gamma),
-        "evaluations": len(seen),
+        "code": code,
+        "gain": chosen["gain"],
+        "g_beta1": chosen["g_beta1"],
+        "g_beta2_gamma": chosen["g_beta2_gamma"],
+        "error": worst_error(chosen["g_beta1"], chosen["g_beta2_gamma"]),
+        "end_gains": gains,
+        "taps": taps,
     }

@@ -115,13 +115,13 @@ def test_tolerance_scale_multiplies_reltol_and_vntol(monkeypatch):
             bench.tolerance_scale()
 
 
-def test_trim_search_scales_the_taps_at_the_start_code_by_gain(monkeypatch):
+def test_trim_search_measures_the_ends_then_the_taps(monkeypatch):
     runs = []
 
     def measure_coefficients(code):
         runs.append(("taps", code))
         gain = 13.0 + 0.45 * code
-        return {"gain": gain * 1.01, "g_beta1": gain * 0.1218, "g_beta2_gamma": gain * 0.0625}
+        return {"gain": gain, "g_beta1": gain * 0.1218, "g_beta2_gamma": gain * 0.0625}
 
     def measure_gain(code):
         runs.append(("gain", code))
@@ -130,11 +130,10 @@ def test_trim_search_scales_the_taps_at_the_start_code_by_gain(monkeypatch):
     monkeypatch.setattr(bench, "measure_coefficients", measure_coefficients)
     monkeypatch.setattr(bench, "measure_gain", measure_gain)
     result = bench.trim_search()
-    assert runs[0] == ("taps", 8)
-    assert [kind for kind, _ in runs].count("taps") == 1
+    assert runs[:2] == [("gain", 0), ("gain", 15)]
     assert result["code"] == 7
     assert result["gain"] == pytest.approx(16.15)
     assert result["g_beta1"] == pytest.approx(16.15 * 0.1218)
-    assert result["coefficients"]["code"] == 8
-    assert set(result["gains"]) == {code for kind, code in runs if kind == "gain"}
-    assert len(result["gains"]) <= 6
+    assert result["taps"][7]["g_beta2_gamma"] == pytest.approx(16.15 * 0.0625)
+    assert set(result["gains"]) == {0, 15}
+    assert result["gains"][15]["tau0_ns"] == 2.0
