@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := bootstrap_switch gate_booster top_switch cdac comparator fida fir_network
 NETLISTS := $(patsubst %,build/spice/%.spice,$(LEAVES))
 
-.PHONY: all netlists controller headroom deps test signoff clean layout figures convergence skewed
+.PHONY: all netlists controller headroom deps test signoff clean layout figures convergence crossed
 
 all: netlists controller layout
 
@@ -53,7 +53,8 @@ clean:
 	rm -rf build
 
 # RECORDED RUNS
-# Each is minutes to hours of simulation at typical or the skewed corners, so CI does not run them.
+# Each is minutes to hours of simulation at typical or at corners between the locked ones, so CI
+# does not run them.
 CONVERGENCE := coefficients/own coefficients/half fida/own fida/half \
 	transfer/own transfer/half transfer/tight convert/own convert/reference
 
@@ -62,8 +63,8 @@ convergence: all
 	for run in $(CONVERGENCE); do python3 -m nsadc.convergence run $${run%/*} $${run#*/}; done
 	python3 -m nsadc.convergence table doc/convergence.rst
 
-skewed: all
-	python3 -m nsadc.skewed doc/skewed.rst
+crossed: all
+	python3 -m nsadc.crossed doc/crossed_corners.rst
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -62,34 +62,79 @@ Sampling
   the source sees a kick every conversion. Not changed yet.
 - The static transfer through whole conversions (transfer bench, 17 DC inputs across
   +-0.9 FS, reltol 1e-5) reads the top plates at each stage. In the clean-clone CI run of
-  2026-12-20:
+  2026-12-20 it gave -82.0 dBc of HD2 and -80.5 dBc of HD3 at typ and -81.6 and -72.8 dBc at
+  fast_hot, with the third harmonic already on the top plates after ph5.
+- Cause, found with scratch runs of the same bench code at fast_hot (nine inputs, reltol
+  3e-5, the top plates read at slots 3.25, 3.9 and 15.5): the first conversion after the
+  bench's reset read 280 uV off the line through the others, and 450 uV off with the inputs
+  in the reverse order, so the error followed the first conversion and not the input.
+  Converting every input twice showed that each conversion also keeps about 85 uV of a step
+  of 0.225 FS from the conversion before it (3 uV on the schematic FIR network). Fix: the
+  bench now converts a lead-in input one step below the first and does not read it, so
+  every read conversion follows one a step lower and the memory term is a constant offset.
+  The signoff sim runs of 2026-12-20 after the fix read, with the same 17 inputs:
 
   .. list-table::
      :header-rows: 1
 
-     * - Stage
+     * - Figure
        - slow_cold
        - typ
        - fast_hot
-     * - spread of the top plates over the 17 inputs once the top switch is open (slot 2.25)
-       - 99 uV
-       - 43 uV
-       - 38 uV
-     * - HD3 of the top plates after the drivers' step and ph5 (slot 3.9)
-       - -90.2 dBc
-       - -80.2 dBc
-       - -73.3 dBc
-     * - HD3 of code plus residue at the end of the conversion
-       - -90.0 dBc
-       - -80.5 dBc
-       - -72.8 dBc
+     * - HD2 of code plus residue
+       - -87.8 dBc
+       - -104.0 dBc
+       - -117.6 dBc
+     * - HD3 of code plus residue
+       - -89.4 dBc
+       - -89.3 dBc
+       - -75.8 dBc
+     * - HD3 of the top plates after ph5 (slot 3.9)
+       - -89.7 dBc
+       - -88.3 dBc
+       - -76.4 dBc
+     * - fitted cubic after the best line
+       - 29.4 uV
+       - 29.6 uV
+       - 136.6 uV
 
-  The third harmonic is already on the top plates after ph5, and the decisions add nothing
-  to it. The top switch's opening leaves under 0.1 mV of spread, which is linear in the input.
-  A scratch run of the same static transfer at nine inputs and reltol 1e-4, on the schematic
-  FIR network (87 and 89 units, 1 um ph5 switches) and an earlier 10 um top switch, read
-  -94.9 dBc at typ. With the drawn, resized FIR network the bench reads -80.5 dBc, so the
-  drawn network and its bootstrap circuits are the first place to look. Not resolved yet.
+- HD3 at fast_hot is still over the budget. Scratch runs at fast_hot (nine inputs, reltol
+  3e-5, with the lead-in) read the cubic on the top plates during ph5 (slot 3.25):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - FIR network in the run
+       - Cubic during ph5
+       - HD3 of code plus residue
+     * - extracted (each input converted twice, the second read)
+       - 81 uV
+       - -76.2 dBc
+     * - extracted, every wiring capacitor removed
+       - 32 uV
+       - -83.6 dBc
+     * - extracted, every coupling between two FIR nodes moved to ground
+       - 80 uV
+       - -74.5 dBc
+     * - extracted, the wiring of the four ph5 bootstrap circuits removed
+       - 32 uV
+       - -85.2 dBc
+     * - extracted, only the wiring of the ph5 gate lines removed
+       - 44 uV
+       - -82.9 dBc
+     * - extracted, only the wiring of the bootstrap circuits' inner nodes removed
+       - 38 uV
+       - -80.6 dBc
+     * - extracted, with 28 um instead of 20 um bootstrap capacitors
+       - 80 uV
+       - -75.2 dBc
+
+  So the extra load that the drawn FIR network puts on the ph5 gate lines (47 to 60 fF each,
+  against the 5 fF estimate of the schematic) and on the bootstrap circuits' inner nodes adds
+  the third harmonic at fast_hot. A larger bootstrap capacitor does not help, so it is not the
+  boost ratio. Delaying the bootstrap's release of its capacitor at turn-off (the kick below)
+  stopped the cubic from growing after ph5 but left the 80 uV during ph5. The next layout
+  puts each bootstrap circuit next to its switch, to shorten the gate lines. Not resolved yet.
 
 Bootstrapped switch
 -------------------
@@ -208,11 +253,35 @@ Simulation time of the block benches
 - The core with bottom-plate sampling (three-state drivers and an input switch on every
   half) simulates about 1.45 times slower per nanosecond than the first core: 59 s against
   41 s of CPU for the same two-conversion gain deck at typ with KLU, on a loaded machine.
+- The trim search first measured the taps at code 8 and then G at four to six codes by
+  bisection, and every code that it chose away from 8 cost a second tap run: about 4.4 minutes
+  of CPU for a coefficients run at typ. It now measures G at codes 0 and 15, guesses the code
+  from the tap ratios at typ, and refines the gain curve with each tap run until the best
+  code is one that it measured, with a neighbour predicted within 0.5 % measured as well:
+  3.5 minutes for the coefficients bench and 3.6 minutes for the fida bench at typ, with the
+  same code (4) at typ.
 - The FIDA gain needs the 1 ns step limit during ph4: 5 ns moved G by 1 %. Raising reltol
   from 1e-4 to 1e-3 moved G by 0.02 % and the taps by 0.0005, and cut the gain deck from
   59 s to 37 s, so the coefficients and fida benches run at reltol 1e-3 (see Convergence of
   the precision benches). A breakpoint source that held 1 ns steps inside ph4 alone saved
   nothing, because edges and the truncation error set most time points.
+
+Converter bench
+---------------
+
+- The whole converter stops with 'timestep too small, trouble with node vdd'. Runs of its deck
+  at typ on 2026-12-20 stopped 1.5 ns after the rising CLK edge of slot 19, where the output
+  register loads, the SAR register's inputs switch to their clear value together and ph4
+  falls, but in a different conversion for each option set: 2.18 us with the bench's options
+  (with KLU and without), 981 ns at default reltol, vntol and abstol, 581 ns with trapezoidal
+  integration, 480 ns with a 5 ns step limit and 1.38 us at reltol 2e-3. The same deck with
+  every node saved ran past 981 ns, so the stop depends on the exact sequence of time steps,
+  not on a fixed bias. The step falls to about 1e-21 s before the stop, where every capacitive
+  node is frozen, so a model current or charge that jumps between two Newton iterations is the
+  likely cause. Not resolved yet.
+- The deck costs about 30 ms of CPU an iteration (about 2,700 MOS, of which the 53 kit
+  flip-flops are 1,700) and about 23 iterations a simulated ns, so the whole run would take
+  about 48 minutes of CPU at typ, over the 30 minutes of a bench.
 
 Netlisting
 ----------

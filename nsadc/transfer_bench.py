@@ -99,23 +99,40 @@ def decision_sources(codes_decisions, vdd: float) -> dict:
     return {pin: sim.pulse_train(spans, vdd) for pin, spans in windows.items() if spans}
 
 
+def staircase(points: int = POINTS, fraction: float = FRACTION) -> np.ndarray:
+    """Input levels (V) of the lead-in conversion and the POINTS measured ones.
+
+    The levels rise in equal steps across +-FRACTION of full scale, and the lead-in sits
+    one step below the first, so every measured conversion follows one a step lower.
+    """
+    if points < 2 or not 0 < fraction <= 1:
+        raise ValueError(f"{points} points over +-{fraction} of full scale")
+    step = 2 * fraction / (points - 1)
+    return np.linspace(-fraction - step, fraction, points + 1) * core.FULL_SCALE_V
+
+
 def measure_static(stf: float, lsb_v: float) -> dict:
     """Quantizer input at each stage of POINTS conversions across +-FRACTION of full scale,
-    with the DAC driven to the code that an ideal SAR reaches from STF and LSB."""
-    levels = list(np.linspace(-FRACTION, FRACTION, POINTS) * core.FULL_SCALE_V)
+    with the DAC driven to the code that an ideal SAR reaches from STF and LSB.
+
+    The first conversion after the bench's reset reads a few hundred uV off at fast_hot
+    with the drawn FIR network, and each later one keeps about 0.04 % of the step from
+    the level before it, so a lead-in conversion is converted first and not read.
+    """
+    levels = list(staircase(POINTS, FRACTION))
     decisions = [sar_decisions(stf * level / lsb_v) for level in levels]
     codes = [timing.decision_code(bits) for bits in decisions]
     vdd = sim.corner()["vdd"]
     body = core.stimulus(levels, TRIM_CODE, skip={"ph4": range(len(levels))},
                          decisions=decision_sources(decisions, vdd))
-    measures = [(f"{stage}_c{k}", "tops", core.at_ns(k, slot))
-                for k in range(len(levels)) for stage, slot in STAGES.items()]
+    read = range(1, len(levels))
+    measures = [(f"{stage}_c{k}", "tops", core.at_ns(k, slot)) for k in read for stage, slot in STAGES.items()]
     stop = core.at_ns(len(levels) - 1, STAGES["residue"] + 0.1)
     control = "\n".join([core.SAVES] + core.transient(stop, measures))
     output = sim.run(core.deck("static transfer through whole conversions", body, control, OPTIONS), "static")
     values = sim.figures(output, [name for name, _, _ in measures])
-    stages = {stage: np.array([values[f"{stage}_c{k}"] for k in range(len(levels))]) for stage in STAGES}
-    return {"levels": np.array(levels), "codes": np.array(codes), "stages": stages}
+    stages = {stage: np.array([values[f"{stage}_c{k}"] for k in read]) for stage in STAGES}
+    return {"levels": np.array(levels[1:]), "codes": np.array(codes[1:]), "stages": stages}
 
 
 def main() -> int:

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from nsadc import convergence, skewed
+from nsadc import convergence, crossed
 
 OUTPUT = """coefficients typ: trim_code=4, gain=15.877, g_beta1=1.978, g_beta2_gamma=1.0039
 row g_beta1, met on the schematic: 1.97803 (at least 1.85155, at most 2.04645) at typ
@@ -51,9 +51,12 @@ def test_a_changed_code_or_a_missing_conversion_fails():
     assert not short["codes"][5] and math.isinf(short["codes"][3])
 
 
-def test_skewed_table_shows_errors_and_missing_figures():
-    results = {bench: {corner: {} for corner in skewed.CORNERS} for bench in skewed.BENCHES}
-    results["coefficients"]["sf"] = {"g_beta1": 1.95}
-    results["transfer"]["fs"] = {"error": "signoff sim exited 1"}
-    text = skewed.table(results)
-    assert "1.95" in text and "signoff sim exited 1" in text and "not printed" in text
+def test_crossed_table_shows_errors_missing_figures_and_misses():
+    results = {bench: {corner: {} for corner in crossed.CORNERS} for bench in crossed.BENCHES}
+    results["coefficients"]["sf"] = {"g_beta1": 1.95, "g_beta2_gamma": 0.94}
+    results["transfer"]["fs"] = {"error": "signoff sim exited 1", "hd3_dbc": -80.0}
+    results["transfer"]["sf"] = {"hd3_dbc": -90.0}
+    text = crossed.table(results)
+    assert "signoff sim exited 1" in text and "not printed" in text
+    assert "1.95\n" in text and "0.94 (missed)" in text
+    assert "-80 (missed)" in text and "-90\n" in text

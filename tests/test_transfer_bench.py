@@ -69,3 +69,14 @@ def test_cubic_error_of_a_known_cubic():
     assert bench.cubic_error(levels, 0.75 * levels - 3e-3) == pytest.approx(0.0, abs=1e-12)
     with pytest.raises(ValueError):
         bench.cubic_error(levels[:3], levels[:3])
+
+
+def test_staircase_leads_in_one_step_below():
+    levels = bench.staircase(17, 0.9)
+    assert levels.size == 18
+    assert levels[1] == pytest.approx(-0.9) and levels[-1] == pytest.approx(0.9)
+    assert np.allclose(np.diff(levels), 0.1125)
+    with pytest.raises(ValueError):
+        bench.staircase(1, 0.9)
+    with pytest.raises(ValueError):
+        bench.staircase(17, 1.5)

@@ -78,7 +78,8 @@ for the two drawn blocks), and prints `signoff/pending`. The clean-clone run nam
 one corner runs as `signoff sim signoff/nsadc.toml BENCH --corner typ`.
 
 Recorded runs that CI does not repeat: `make convergence` (simulator options of the precision
-benches), `make skewed` (the core at the sf and fs corners), `make headroom` (the threshold
+benches), `make crossed` (the block benches at skewed and crossed corners of process, supply,
+temperature and passives, recorded in doc/crossed_corners.rst), `make headroom` (the threshold
 table) and `make figures` (the layout pictures).
 
 signoff is a tool this project needs: it is the sign-off, and it is installed on the machine,
@@ -94,7 +95,7 @@ not in this repository. Its last line is the verdict, and only `SIGNOFF PASS` is
 | `spice/nsadc.spice` | hand-written analog core (`nsadc_core`) and top level (`nsadc`) |
 | `rtl/sar_controller.sv` | slot sequencer, SAR register, phases and clock gates |
 | `synth/` | Yosys script and the writer of the controller's SPICE netlist |
-| `benches/` | comparator and top-node C-V decks, threshold deck, controller testbench, design decks, skewed-corner configuration |
+| `benches/` | comparator and top-node C-V decks, threshold deck, controller testbench, design decks, crossed-corner configuration |
 | `nsadc/` | bench commands and measurement code (trim, coefficients, static transfer, converter, convergence, run times) |
 | `signoff/` | configurations, the locked limits (an unchanged copy) and the pending list |
 | `tests/` | unit tests of the measurement code and the controller, and the planted faults |
