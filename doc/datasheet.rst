@@ -114,7 +114,11 @@ Trim
 
 TRIM[3:0] sets the FIDA reservoir, so it scales both feedback taps together. The code for a
 part is the one that minimises the larger of the errors of G * beta1 against 1.949 and
-G * beta2 * gamma against 1. The benches pick it per corner with the same search.
+G * beta2 * gamma against 1. The benches pick it per corner with the same search. Codes 0 to 15
+cover the three signed-off corners (codes 4, 9 and 11 at typ, slow_cold and fast_hot) but not
+every corner inside the supply and temperature range: at ss, 1.08 V, 105 C and at ff, 1.32 V,
+-40 C the best code sits at the end of the range and the taps miss their limits (Corners between
+the locked ones).
 
 Layout
 ------

@@ -6,19 +6,24 @@ LABEL names the run in the table's header line. Each folder is one configuration
 (build/signoff/NAME), and its runs are listed under NAME.
 
 Each run is one ngspice or Icarus process at a time, so its wall time, taken from the
-time stamps of its command file and its log, is close to its CPU time.
+time stamps of its command file and its log, is close to its CPU time. A run whose log is
+empty printed nothing, because it was stopped at the bench's time limit, and has no end time.
 """
 import sys
 from pathlib import Path
 
 
 def durations(spec: Path) -> dict:
-    """Seconds of each run, by bench and by run folder (corner or corner_sample_N)."""
+    """Seconds of each run, by bench and by run folder (corner or corner_sample_N); None for a
+    run that was stopped before it printed anything."""
     table = {}
     for command in sorted(spec.glob("*/*/*.log.cmd")):
         log = command.with_suffix("")
         if not log.is_file():
             raise FileNotFoundError(f"no log beside {command}")
+        if log.stat().st_size == 0:
+            table.setdefault(command.parent.parent.name, {})[command.parent.name] = None
+            continue
         seconds = log.stat().st_mtime - command.stat().st_mtime
         if seconds < 0:
             raise ValueError(f"{log} is older than its command file")
@@ -45,11 +50,19 @@ def render(table: dict, source: str) -> str:
         "     - Minutes",
     ]
     total = 0.0
+    stopped = 0
     for bench, runs in sorted(table.items()):
         for run, seconds in sorted(runs.items()):
+            if seconds is None:
+                lines += [f"   * - {bench}", f"     - {run}", "     - stopped at the time limit"]
+                stopped += 1
+                continue
             lines += [f"   * - {bench}", f"     - {run}", f"     - {seconds / 60:.1f}"]
             total += seconds
-    lines += ["", f"All runs together take {total / 60:.0f} minutes of one core.", ""]
+    lines += ["", f"The runs that ended take {total / 60:.0f} minutes of one core together."]
+    if stopped:
+        lines.append(f"{stopped} run(s) stopped at the bench's time limit come on top of that.")
+    lines.append("")
     return "\n".join(lines)
 
 

@@ -47,3 +47,13 @@ def test_main_lists_every_configuration_and_the_total(tmp_path):
     text = out.read_text()
     assert "nsadc convert" in text and "fida fida" in text and "30 minutes of one core" in text
     assert runtimes.main(["runtimes", str(out), "a run"]) == 2
+
+
+def test_a_run_stopped_at_the_limit_has_no_end_time(tmp_path):
+    make_run(tmp_path, "convert", "typ", 1500)
+    make_run(tmp_path, "convert", "fast_hot", 10)
+    (tmp_path / "convert" / "fast_hot" / "command.log").write_text("")
+    table = runtimes.durations(tmp_path)
+    assert table == {"convert": {"typ": 1500, "fast_hot": None}}
+    text = runtimes.render(table, "here")
+    assert "stopped at the time limit" in text and "25 minutes" in text and "1 run(s) stopped" in text

@@ -26,27 +26,26 @@ DOUT rises with INP − INN.
 ## Results
 
 Figures from the clean-clone CI run of 2026-12-20 (`bash .ci/run` in a fresh clone of commit
-"FIDA tau0 fit with a start delay, runtimes over every configuration, pending list from the first
-clean-clone run", 8 cores). The FIDA and the FIR network are simulated from their extracted
-layouts (capacitance only), every other leaf from its schematic with estimated wire loads.
-Worst corner unless a corner is named.
+fea5dcf on 8 cores: 2640 s of wall time, all three configurations SIGNOFF OPEN, exit 0). The FIDA
+and the FIR network are simulated from their extracted layouts (capacitance only), every other
+leaf from its schematic with estimated wire loads. Worst corner unless a corner is named.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| FIDA gain after trim (extracted FIDA and FIR network) | 14.5 to 17.5 | 16.72 (fast_hot, code 11), 16.80 (typ, code 4), 17.17 (slow_cold, code 9) | met |
-| FIDA gain after trim, 8 mismatch samples at typ | 14.5 to 17.5 | 16.68 to 17.07 | met |
-| FIDA gain after trim, 2 samples each at slow_cold and fast_hot (own row) | 14.5 to 17.5 | 14.66 to 16.73 | met |
-| G·β1 after trim | 1.852 to 2.046 | 1.958 (typ, slow_cold) to 1.980 (fast_hot) | met |
+| FIDA gain after trim (extracted FIDA and FIR network) | 14.5 to 17.5 | 16.78 (fast_hot, code 11), 16.84 (typ, code 4), 17.19 (slow_cold, code 9) | met |
+| FIDA gain after trim, 8 mismatch samples at typ | 14.5 to 17.5 | 16.82 to 16.86 | met |
+| FIDA gain after trim, 2 samples each at slow_cold and fast_hot (own row) | 14.5 to 17.5 | 16.74 to 17.41 | met |
+| G·β1 after trim | 1.852 to 2.046 | 1.958 (slow_cold, typ) to 1.980 (fast_hot) | met |
 | G·β2γ after trim | 0.95 to 1.05 | 0.978 (fast_hot) to 0.987 (slow_cold) | met |
-| G·β1 and G·β2γ, 8 mismatch samples at typ | as above | 1.953 to 1.994, 0.980 to 1.000 | met |
-| G·β1 and G·β2γ, 2 samples each at slow_cold and fast_hot (own rows) | as above | 1.950 to 1.990, 0.979 to 0.985 | met |
+| G·β1 and G·β2γ, 8 mismatch samples at typ | as above | 1.950 to 1.957, 0.979 to 0.983 | met |
+| G·β1 and G·β2γ, 2 samples each at slow_cold and fast_hot (own rows) | as above | 1.950 to 1.984, 0.975 to 1.001 | met |
 | FIDA gain with one code (4) at every corner (stretch) | 12 to 20 | 15.44 (fast_hot) to 16.80 (typ) | met |
 | comparator decision at 1 mV | 2 ns | 1.28 ns at slow_cold (0.75 typ, 0.58 fast_hot) | met |
 | even part of the top-node capacitance over VCM ± 0.35 V (own row) | 9 fF | 0.07 fF (fast_hot) | met |
 | controller bench and reset test (Icarus, RTL and gate level) | 0 | 0 failures in 6,856 checks, 0 unknown outputs | met |
-| static transfer through whole conversions, HD2 at -1 dBFS (own row) | -85 dBc | -88.2 (slow_cold), -82.0 (typ), -81.6 (fast_hot) | not met |
-| static transfer through whole conversions, HD3 at -1 dBFS (own row) | -85 dBc | -90.0 (slow_cold), -80.5 (typ), -72.8 (fast_hot) | not met |
-| whole converter: track error, residues, start-up, power, loop equation | 1 LSB, 1 LSB, 2, 160 uW, 0.2 LSB | the bench stops with 'timestep too small' (443 ns at slow_cold, 2.18 us at typ) or runs past its 3000 s ngspice limit (fast_hot) | not met |
+| static transfer through whole conversions, HD2 at -1 dBFS (own row) | -85 dBc | -87.8 (slow_cold), -104.0 (typ), -117.6 (fast_hot) | met |
+| static transfer through whole conversions, HD3 at -1 dBFS (own row) | -85 dBc | -89.4 (slow_cold), -89.3 (typ), -75.8 (fast_hot) | not met at fast_hot |
+| whole converter: track error, residues, start-up, power, loop equation | 1 LSB, 1 LSB, 2, 160 uW, 0.2 LSB | the bench stops with 'timestep too small' (443 ns at slow_cold, 2.18 us at typ) or reaches its 30-minute limit (fast_hot) | not met |
 | model agreement, SNDR at OSR 8 and 16, controller flow rows | | not built yet | open |
 
 The transfer bench also gives STF 0.7135, k 0.9669 and an LSB of 1.859 mV at the top plates at
@@ -55,11 +54,14 @@ offset of about 4.4 LSB. The drawn FIDA's tau0 at code 15 is 6.5 ns after a 4.7 
 slow_cold, inside the 60 ns of ph4. The two drawn blocks pass the kit's DRC and LVS in their own
 configurations (signoff/fida.toml and signoff/fir_network.toml), and the planted Cres1 unit on the
 wrong net fails LVS there. Their rows are open because the benches that judge them also run the
-leaves that are not drawn yet.
+leaves that are not drawn yet. At the corners between the locked ones (Corners between the
+locked ones, `make crossed`) the trim range runs out at ss, 1.08 V, 105 C and at ff, 1.32 V,
+-40 C, and HD3 misses at the fast and hot crossings; both are in the pending list.
 
 Everything not met is in `signoff/pending` with its reason, and CI prints it. The simulator
 options of the coefficients, fida and transfer benches were chosen by the convergence runs
-recorded in Convergence of the precision benches. The converter bench has no such record yet.
+recorded in Convergence of the precision benches. The converter bench has no such record yet,
+because every option set tried stops before the end of its run.
 
 ## Set-up and use
 
@@ -74,7 +76,9 @@ make test             # the tests alone (installs the Python packages, builds ne
 `.ci/run` installs what it uses (Debian packages that are missing, and the Python packages of
 requirements.txt), then runs `make test` and `signoff run` on the three configurations side by
 side (signoff/nsadc.toml for the whole converter, signoff/fida.toml and signoff/fir_network.toml
-for the two drawn blocks), and prints `signoff/pending`. The clean-clone run named above took 5441 s of wall time on 8 cores, with other simulations beside it for its first hour, and ended SIGNOFF OPEN for all three configurations with exit 0. On a machine of two cores it would not end within two hours (see the pending list). While designing, one bench at
+for the two drawn blocks), and prints `signoff/pending`. The clean-clone run named above took
+2640 s of wall time on 8 cores and about 240 core-minutes (Run time of the benches), so on a
+machine of two cores it would end near two hours (see the pending list). While designing, one bench at
 one corner runs as `signoff sim signoff/nsadc.toml BENCH --corner typ`.
 
 Recorded runs that CI does not repeat: `make convergence` (simulator options of the precision
