@@ -128,12 +128,24 @@ Sampling
      * - extracted, with 28 um instead of 20 um bootstrap capacitors
        - 80 uV
        - -75.2 dBc
+     * - schematic
+       - 31 uV
+       - -81.4 dBc
+     * - schematic, 50 fF from each ph5 gate line to VSS
+       - 53 uV
+       - -73.7 dBc
+     * - schematic, 50 fF from each ph5 gate line to PH5
+       - 137 uV
+       - -73.4 dBc
 
   So the extra load that the drawn FIR network puts on the ph5 gate lines (47 to 60 fF each,
   against the 5 fF estimate of the schematic) and on the bootstrap circuits' inner nodes adds
-  the third harmonic at fast_hot. A larger bootstrap capacitor does not help, so it is not the
-  boost ratio. Delaying the bootstrap's release of its capacitor at turn-off (the kick below)
-  stopped the cubic from growing after ph5 but left the 80 uV during ph5. The next layout
+  the third harmonic at fast_hot, and the same load added to the schematic reproduces it. Note
+  that the schematic FIR network itself reads -81.4 dBc at fast_hot, so the ph5 opening adds
+  about 30 uV of cubic even with short gate lines. A larger bootstrap capacitor does not
+  help, so it is not the boost ratio. Delaying the bootstrap's release of its capacitor at turn-off (the kick below),
+  with a shared delay line and gates in a scratch netlist, stopped the cubic from growing
+  after ph5 (103 uV during ph5, 102 uV after it) but raised it during ph5. The next layout
   puts each bootstrap circuit next to its switch, to shorten the gate lines. Not resolved yet.
 
 Bootstrapped switch

@@ -136,8 +136,10 @@ results table of the README.
      - blocking
      - Bottom-plate sampling. The top switch at VCM opens first, the input switches on the
        bottom plates open next, and the drivers force every half afterwards.
-     - transfer bench (static transfer through whole conversions at 17 DC inputs), own rows
-       sampling_hd2 and sampling_hd3 at every corner. The model's SNDR rows wait for the model.
+     - transfer bench (static transfer through whole conversions at 17 DC inputs, after a
+       lead-in conversion), own rows sampling_hd2 and sampling_hd3 at every corner: HD2 met at
+       every corner, HD3 met at typ and slow_cold, -75.8 dBc at fast_hot. The model's SNDR rows
+       wait for the model.
    * - R15
      - Top switch and input switches opening on one edge return the input switches'
        injection, and drivers released on the edge that closes the input switches short the
@@ -180,7 +182,8 @@ results table of the README.
      - minor
      - The converter runs at the loosest options whose codes equal a tight run's, and CI is held
        to 200 core-minutes with no bench over 30 minutes of CPU.
-     - Run time of the benches records every bench's CPU time. Not met yet, see the pending
-       list: the converter does not run through at typ with its loose options, and the block
-       benches alone exceed the budget.
+     - Run time of the benches records every bench's CPU time, now from the clean-clone CI
+       run of commit fea5dcf: 2640 s on 8 cores and about 240 core-minutes. Not met yet, see
+       the pending list: the converter stops at every corner with every option set tried, and
+       the 35 trim searches of the block benches take about 123 core-minutes.
 
