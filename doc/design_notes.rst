@@ -70,7 +70,7 @@ Sampling
   in the reverse order, so the error followed the first conversion and not the input.
   Converting every input twice showed that each conversion also keeps about 85 uV of a step
   of 0.225 FS from the conversion before it (3 uV on the schematic FIR network). Fix: the
-  bench now converts a lead-in input one step below the first and does not read it, so
+  bench now converts a warm-up input one step below the first and does not read it, so
   every read conversion follows one a step lower and the memory term is a constant offset.
   The signoff sim runs of 2026-12-20 after the fix read, with the same 17 inputs:
 
@@ -99,7 +99,7 @@ Sampling
        - 136.6 uV
 
 - HD3 at fast_hot is still over the budget. Scratch runs at fast_hot (nine inputs, reltol
-  3e-5, with the lead-in) read the cubic on the top plates during ph5 (slot 3.25):
+  3e-5, with the warm-up conversion) read the cubic on the top plates during ph5 (slot 3.25):
 
   .. list-table::
      :header-rows: 1

@@ -137,7 +137,7 @@ results table of the README.
      - Bottom-plate sampling. The top switch at VCM opens first, the input switches on the
        bottom plates open next, and the drivers force every half afterwards.
      - transfer bench (static transfer through whole conversions at 17 DC inputs, after a
-       lead-in conversion), own rows sampling_hd2 and sampling_hd3 at every corner: HD2 met at
+       warm-up conversion), own rows sampling_hd2 and sampling_hd3 at every corner: HD2 met at
        every corner, HD3 met at typ and slow_cold, -75.8 dBc at fast_hot. The model's SNDR rows
        wait for the model.
    * - R15

@@ -100,10 +100,11 @@ def decision_sources(codes_decisions, vdd: float) -> dict:
 
 
 def staircase(points: int = POINTS, fraction: float = FRACTION) -> np.ndarray:
-    """Input levels (V) of the lead-in conversion and the POINTS measured ones.
+    """Input levels (V) of the warm-up conversion and the POINTS measured ones.
 
-    The levels rise in equal steps across +-FRACTION of full scale, and the lead-in sits
-    one step below the first, so every measured conversion follows one a step lower.
+    The levels rise in equal steps across +-FRACTION of full scale, and the warm-up
+    conversion sits one step below the first, so every measured conversion follows one a
+    step lower.
     """
     if points < 2 or not 0 < fraction <= 1:
         raise ValueError(f"{points} points over +-{fraction} of full scale")
@@ -117,7 +118,7 @@ def measure_static(stf: float, lsb_v: float) -> dict:
 
     The first conversion after the bench's reset reads a few hundred uV off at fast_hot
     with the drawn FIR network, and each later one keeps about 0.04 % of the step from
-    the level before it, so a lead-in conversion is converted first and not read.
+    the level before it, so a warm-up conversion is converted first and not read.
     """
     levels = list(staircase(POINTS, FRACTION))
     decisions = [sar_decisions(stf * level / lsb_v) for level in levels]

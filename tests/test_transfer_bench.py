@@ -71,7 +71,7 @@ def test_cubic_error_of_a_known_cubic():
         bench.cubic_error(levels[:3], levels[:3])
 
 
-def test_staircase_leads_in_one_step_below():
+def test_staircase_starts_with_a_warm_up_one_step_below():
     levels = bench.staircase(17, 0.9)
     assert levels.size == 18
     assert levels[1] == pytest.approx(-0.9) and levels[-1] == pytest.approx(0.9)
