@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := bootstrap_switch gate_booster top_switch cdac comparator fida fir_network
 NETLISTS := $(patsubst %,build/spice/%.spice,$(LEAVES))
 
-.PHONY: all netlists controller headroom deps test signoff clean layout figures convergence crossed
+.PHONY: all netlists controller headroom deps test signoff clean layout figures convergence crossed convert-diagnostic
 
 all: netlists controller layout
 
@@ -65,6 +65,10 @@ convergence: all
 
 crossed: all
 	python3 -m nsadc.crossed doc/crossed_corners.rst
+
+# the converter rows' stand-in while the kit's compiled PSP model stops the bench
+convert-diagnostic: all
+	python3 -m nsadc.diagnostic run doc/convert_diagnostic.rst
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

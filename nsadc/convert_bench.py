@@ -41,6 +41,9 @@ OPTION_SETS = {
 }
 OPTIONS_VARIABLE = "NSADC_CONVERT_OPTIONS"
 
+# The bench's own time limit in signoff governs; this only ends a hung simulator.
+DECK_TIMEOUT_S = 5400
+
 
 def options() -> str:
     name = os.environ.get(OPTIONS_VARIABLE, "bench")
@@ -174,7 +177,7 @@ def main() -> int:
     corner = sim.corner()
     chosen = coefficients_bench.trim_search()
     transfer = coefficients_bench.measure_transfer(chosen["code"])
-    output = sim.run(deck(corner, chosen["code"]), "convert")
+    output = sim.run(deck(corner, chosen["code"]), "convert", timeout_s=DECK_TIMEOUT_S)
     time, columns = read_table(sim.workdir() / "convert.dat")
     result = measure(columns, time, corner["vdd"], transfer["stf"], transfer["lsb_v"],
                      chosen["g_beta1"], chosen["g_beta2_gamma"])
