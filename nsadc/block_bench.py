@@ -2,7 +2,7 @@
 import sys
 
 from nsadc import coefficients_bench as core
-from nsadc import sim, timing, trim
+from nsadc import sim, timing
 
 CELLS = ("fida", "fir_network")
 PHASE_PINS = ["PH1", "PH2", "PH3", "PH4", "PH5"]
@@ -107,8 +107,7 @@ def deck(title: str, body: str, control: str) -> str:
 def gain_deck(code: int) -> tuple:
     """Deck and measures of two conversions of opposite residue with ph5 held low."""
     body = stimulus([core.RESIDUE_V, -core.RESIDUE_V], code, skip={"ph5": (0, 1)})
-    measures = [(f"{name}_c{k}", vector, time) for k in (0, 1)
-                for name, vector, time in core.residue_measures(k, core.GAIN_TIMES_NS)]
+    measures = core.gain_measures()
     control = "\n".join([core.SAVES] + core.transient(core.ph4_start_ns(1) + 70.0, measures))
     return deck(f"block FIDA gain at trim code {code}", body, control), measures
 
@@ -127,17 +126,7 @@ def coefficients_deck(code: int) -> tuple:
 def measure_gain(code: int) -> dict:
     """G at CODE, G(t) through ph4 and its fit, as coefficients_bench.measure_gain."""
     text, measures = gain_deck(code)
-    values = sim.figures(sim.run(text, f"gain_code{code}"), [name for name, _, _ in measures])
-    first, second = ({name[:-3]: value for name, value in values.items() if name.endswith(f"_c{k}")}
-                     for k in (0, 1))
-    result = {"gain": core.gain(first, second)}
-    result["gain_t"] = [core.slope(first[f"cres1_t{t}"] - first["cres1_before"],
-                                   second[f"cres1_t{t}"] - second["cres1_before"],
-                                   first["vres"], second["vres"])
-                        for t in core.GAIN_TIMES_NS]
-    result["amplitude"], result["tau0_ns"], result["delay_ns"] = core.fit_tau0(core.GAIN_TIMES_NS,
-                                                                              result["gain_t"])
-    return result
+    return core.gain_from_runs(sim.figures(sim.run(text, f"gain_code{code}"), [name for name, _, _ in measures]))
 
 
 def measure_coefficients(code: int) -> dict:
@@ -147,25 +136,9 @@ def measure_coefficients(code: int) -> dict:
     return core.taps(core.read_runs(output, [name for name, _, _ in measures]))
 
 
-def trim_search() -> dict:
-    gains = {}
-
-    def gain_at(code):
-        gains[code] = measure_gain(code)
-        return gains[code]["gain"]
-
-    def taps_at(code):
-        found = measure_coefficients(code)
-        return found["gain"], found["g_beta1"], found["g_beta2_gamma"]
-
-    result = trim.search(gain_at, taps_at, core.BETA1_GUESS, core.BETA2_GAMMA_GUESS)
-    result["gains"] = gains
-    return result
-
-
 def main() -> int:
     try:
-        chosen = trim_search()
+        chosen = core.trim_search(measure_gain, measure_coefficients)
     except (sim.SimulationError, ValueError, RuntimeError) as error:
         print(f"block bench failed: {error}", file=sys.stderr)
         return 1

@@ -272,14 +272,22 @@ def measure_gain(code: int) -> dict:
     Also G(t) through ph4 and the fit of a ln(1 + (t - delay)/tau0) to it.
     """
     body = stimulus([RESIDUE_V, -RESIDUE_V], code, skip={"ph5": (0, 1)})
-    measures = [(f"{name}_c{k}", vector, time) for k in (0, 1)
-                for name, vector, time in residue_measures(k, GAIN_TIMES_NS)]
+    measures = gain_measures()
     control = "\n".join([SAVES] + transient(ph4_start_ns(1) + 70.0, measures))
     output = sim.run(deck(f"FIDA gain at trim code {code}", body, control), f"gain_code{code}")
-    values = sim.figures(output, [name for name, _, _ in measures])
-    first, second = ({name: values[f"{name}_c{k}"] for name in
-                      ("vres", "cres1_before", "cres1_after", *(f"cres1_t{t}" for t in GAIN_TIMES_NS))}
-                     for k in (0, 1))
+    return gain_from_runs(sim.figures(output, [name for name, _, _ in measures]))
+
+
+def gain_measures() -> list:
+    """Measures of the two conversions of a gain run (NAME_c0, NAME_c1)."""
+    return [(f"{name}_c{k}", vector, time) for k in (0, 1)
+            for name, vector, time in residue_measures(k, GAIN_TIMES_NS)]
+
+
+def gain_from_runs(values: dict) -> dict:
+    """G, G(t) through ph4 and its fit from the measures of gain_measures."""
+    names = ("vres", "cres1_before", "cres1_after", *(f"cres1_t{t}" for t in GAIN_TIMES_NS))
+    first, second = ({name: values[f"{name}_c{k}"] for name in names} for k in (0, 1))
     result = {"gain": gain(first, second)}
     result["gain_t"] = [slope(first[f"cres1_t{t}"] - first["cres1_before"],
                               second[f"cres1_t{t}"] - second["cres1_before"], first["vres"], second["vres"])
@@ -338,21 +346,24 @@ BETA1_GUESS = 0.1166
 BETA2_GAMMA_GUESS = 0.0584
 
 
-def trim_search() -> dict:
+def trim_search(gain_run=None, taps_run=None) -> dict:
     """Trim code of this corner and sample, chosen on the transistors.
 
     Gain runs at codes 0 and 15 give the gain curve; residue runs give the taps at the
     codes that the search visits (trim.search). The result also carries the gain runs
-    ("gains" by code) and the residue runs ("taps" by code).
+    ("gains" by code) and the residue runs ("taps" by code). GAIN_RUN and TAPS_RUN replace
+    measure_gain and measure_coefficients for another deck of the same blocks.
     """
+    gain_run = gain_run or measure_gain
+    taps_run = taps_run or measure_coefficients
     gains = {}
 
     def gain_at(code):
-        gains[code] = measure_gain(code)
+        gains[code] = gain_run(code)
         return gains[code]["gain"]
 
     def taps_at(code):
-        taps = measure_coefficients(code)
+        taps = taps_run(code)
         return taps["gain"], taps["g_beta1"], taps["g_beta2_gamma"]
 
     result = trim.search(gain_at, taps_at, BETA1_GUESS, BETA2_GAMMA_GUESS)
