@@ -59,7 +59,14 @@ Sampling
   line is still up, so each input node is pulled down for a moment and the floating bottom
   plates settle 0.1 to 0.2 V low (typ, 0.05 V and 0.95 V inputs). The top plates float by
   then and the drivers force the bottom plates at slot 3, so the sample is not affected, but
-  the source sees a kick every conversion. Not changed yet.
+  the source sees a kick every conversion. In the converter at slow_cold the top plates'
+  common mode falls by about 0.11 V between slots 2.4 and 2.9, as SAMPLE falls, and stays near
+  0.37 V through the first conversion, while later conversions come back to 0.45 to 0.47 V
+  once the drivers are on (scratch run on the diagnostic models, 2026-12-20). Why the first
+  conversion does not come back is not found yet. The
+  comparator then decides 1 mV at slow_cold in 1.65 ns at 0.45 V and 4.37 ns at 0.37 V,
+  against 1.28 ns at 0.5 V where its row is measured (scratch runs of the comparator deck).
+  Not changed yet.
 - The static transfer through whole conversions (transfer bench, 17 DC inputs across
   +-0.9 FS, reltol 1e-5) reads the top plates at each stage. In the clean-clone CI run of
   2026-12-20 it gave -82.0 dBc of HD2 and -80.5 dBc of HD3 at typ and -81.6 and -72.8 dBc at
@@ -258,6 +265,21 @@ Layout
   pairs and left the totals unchanged, so that version was dropped. Magic extracts about
   0.36 fF on every 2 x 2 um unit from its TopMetal1 and Vmim edges, 31 fF for 87 units, and
   each column strip adds about 9 fF. The rest is the routing from the array to the switches.
+- The static transfer carries an offset of 4 to 5 LSB, and the converter's codes and its loop
+  equation the same. Scratch runs of 2026-12-20 with zero input and no mismatch traced it to the
+  drawn FIR network's wiring. With the schematic FIDA and FIR network the top plates end ph5 at
+  0.000 mV, and with the extracted FIR network at +8.84 mV (typ), +7.83 mV (slow_cold) and
+  +9.83 mV (fast_hot), in the whole core and in the block bench alike. ph1 to ph3 then move the
+  floating top plates by -0.5 to -0.9 mV, and the ph4 gate line adds about +0.7 mV in the
+  converter. The FIDA's own offset (-0.06 mV), the top switch (under 0.01 mV) and the
+  comparator (under 10 uV) do not matter. Most of it appears when ph5 closes, through couplings
+  that differ between the halves: PH5 couples 7.19 fF to R1P against 0.21 fF to R1N, G4 2.45 fF
+  to R1P against 0.11 fF, and the ph5 gate lines cross to the other half's nets (G5R1P to DP
+  7.49 fF). The channel router lays its vertical Metal3 lines in the order in which their nets
+  first appear (G4, R1P, PH5, G5R1P, DP, G5DP, DN, G5DN, R1N, G5R1N), so the switch row mirrors
+  but its wiring does not. Averaging the couplings of PH5 and the ph5 gate lines over the two
+  halves in the extracted netlist left 0.41 mV at typ. Fix, not done yet: route the switching
+  lines of the P and N halves in mirrored order.
 
 Simulation time of the block benches
 -------------------------------------
@@ -286,14 +308,52 @@ Converter bench
   register loads, the SAR register's inputs switch to their clear value together and ph4
   falls, but in a different conversion for each option set: 2.18 us with the bench's options
   (with KLU and without), 981 ns at default reltol, vntol and abstol, 581 ns with trapezoidal
-  integration, 480 ns with a 5 ns step limit and 1.38 us at reltol 2e-3. The same deck with
-  every node saved ran past 981 ns, so the stop depends on the exact sequence of time steps,
-  not on a fixed bias. The step falls to about 1e-21 s before the stop, where every capacitive
-  node is frozen, so a model current or charge that jumps between two Newton iterations is the
-  likely cause. Not resolved yet.
-- The deck costs about 30 ms of CPU an iteration (about 2,700 MOS, of which the 53 kit
-  flip-flops are 1,700) and about 23 iterations a simulated ns, so the whole run would take
-  about 48 minutes of CPU at typ, over the 30 minutes of a bench.
+  integration, 480 ns with a 5 ns step limit and 1.38 us at reltol 2e-3. At slow_cold the
+  bench's deck stops at 443.04 ns every time, 3 ns into the comparator strobe of slot 12, also
+  with a Newton limit of 50 iterations a time point (itl4).
+- Cause, found with scratch runs of the slow_cold deck on 2026-12-20. With ngspice's debug
+  messages on (set ngdebug) every retry before the stop reports the node solution as NaN, so
+  cutting the step cannot help. Run under gdb with floating-point traps on invalid operations,
+  the first invalid operation of the whole run is a square root of -3.9e-9 inside the kit's
+  compiled PSP model (psp103.osdi, eval_0), while ngspice loads the output NMOS of the kit
+  buffer that drives CMPCLK (xbuf_CMPCLK, sg13g2_buf_4, XN1, 2.96/0.13 um, 4 fingers). That
+  device is off, with CMPCLK high, and its terminal voltages at the last accepted point are
+  ordinary. The typ deck, run the same way, first fails at the same instruction of the model
+  with a square root of -9.5e-9, while loading the NMOS XN5 (0.42/0.13 um) of a kit flip-flop of
+  the controller (x178, sg13g2_dfrbpq_1), and the controller's own design deck at slow_cold and
+  default reltol fails there too, in the output NMOS of the POS10 buffer, with exactly the same
+  argument as the CMPCLK buffer's (-3.91113e-9). So the argument follows the device's size and
+  temperature, and the bias only decides when the model takes that root. A NaN from one device
+  reaches every node through the solve, and the step then falls to 1e-21 s. The stop moves
+  with any change of the step sequence, because the root is taken only in a narrow range of
+  the Newton iterates.
+- No deck of a few devices reproduces it. The same NMOS alone, swept in DC over -1.5 to 2.5 V
+  on two terminals at a time and in transient with one terminal switching at 1 GHz under a
+  slow ramp of another, ran with the same traps and raised no invalid operation, nor did the
+  comparator, clocked through a kit buffer, at 36 input levels and common modes near the
+  failing one.
+  Inside the converter the Newton iterates also move the model's inner nodes (gate, source
+  and noise nodes of each device), which a small deck solved to convergence does not.
+- With gate current, GIDL and impact ionisation switched off in a diagnostic copy of the MOS
+  cards (swigate, swgidl and swimpact at 0), the slow_cold deck ran through 1.2 us and the
+  typ deck through the whole 4.2 us (2068 s of CPU). With only swigate or only swimpact at 0
+  the slow_cold deck also ran through 1.2 us, and with only swgidl at 0 it stopped at
+  191.4 ns instead. ``make convert-diagnostic`` runs the converter bench unchanged on that
+  copy at the three corners and records the figures in Converter bench on diagnostic
+  models. The product, its benches and signoff keep the kit's own cards.
+- Earlier attempts, each of which moved the stop but did not remove it: absolute tolerances
+  (vntol 10 uV and abstol 0.1 nA, then vntol 0.1 mV and abstol 1 nA), reltol 5e-4, 1e-4 and
+  2e-3, trapezoidal integration, a 5 ns step limit, a 0.01 fF shunt (dropped, since it also
+  lands inside the kit's models), and a Newton limit of 50 iterations a time point instead of
+  10. In the controller deck, clock gates held still during reset moved its stop as well.
+- On the diagnostic models the bench's options do not pass the convergence test: at typ the
+  codes of a run at reltol 1e-4 differ in 8 of the 10 conversions, by 1 or 2 codes, and the
+  residues by up to 0.88 LSB (Converter bench on diagnostic models). The noise-shaping loop
+  feeds each residue into the next decisions, so a difference of a fraction of an LSB changes
+  later codes. The reference run took 81.8 minutes against 36.7.
+- The deck costs about 30 ms of CPU an iteration (about 3,300 MOS, of which the controller's
+  kit cells are 2,670 and its 53 flip-flops 1,700) and about 23 iterations a simulated ns, so
+  the whole run would take about 48 minutes of CPU at typ, over the 30 minutes of a bench.
 
 Netlisting
 ----------

@@ -79,8 +79,10 @@ results table of the README.
      - The converter bench needs 17 to 30 minutes a corner against a 30-minute default.
      - blocking
      - A 200 ns ramp and reset, then 12 conversions; minutes = 60; CPU time recorded.
-     - Recorded run time of every bench (Run time of the benches). The converter bench still
-       stops before its last conversion, so its full run time is not recorded yet.
+     - Recorded run time of every bench (Run time of the benches). On the kit's models the
+       converter bench stops before its last conversion (Design notes, Converter bench). On the
+       diagnostic models (make convert-diagnostic) it runs through in 38 to 43 minutes a corner,
+       over the 30 minutes of a bench. Listed.
    * - R10
      - CI summed to about 47 minutes with faults run after every other check.
      - major
@@ -114,14 +116,16 @@ results table of the README.
        the SAR resolves every Vx and 8-conversion means barely move.
      - major
      - The convert bench holds Vx after ph5 to STF*Vin + G*beta1*Vres(n-1) - G*beta2*gamma*Vres(n-2).
-     - convert bench, loop_error_lsb, own row loop_equation at 0.2 LSB. Not measured yet,
-       because the converter bench stops early. Listed.
+     - convert bench, loop_error_lsb, own row loop_equation at 0.2 LSB. On the diagnostic models
+       (make convert-diagnostic) it reads 4.1 to 5.9 LSB, the systematic offset of the top
+       plates after ph5. Listed.
    * - C3
      - At +0.85 FS the four large bits always decide the same way, so one pair of halves of
        each never moves and a miswired control escapes.
      - major
      - The convert ramp runs near -0.85 FS at slow_cold and near +0.85 FS at typical and fast_hot.
-     - convert bench at slow_cold. The run stops before its first conversion ends. Listed.
+     - convert bench at slow_cold. On the kit's models the run stops in its first conversion; on
+       the diagnostic models it converts all ten at -0.85 FS (codes 192 to 196). Listed.
    * - C4
      - ph4 lasted 50 ns in the table while the FIDA was sized for 60 ns, an 8 % gain loss
        that no converter row measures.
@@ -182,8 +186,9 @@ results table of the README.
      - minor
      - The converter runs at the loosest options whose codes equal a tight run's, and CI is held
        to 200 core-minutes with no bench over 30 minutes of CPU.
-     - Run time of the benches records every bench's CPU time, now from the clean-clone CI
-       run of commit fea5dcf: 2640 s on 8 cores and about 240 core-minutes. Not met yet, see
-       the pending list: the converter stops at every corner with every option set tried, and
-       the 35 trim searches of the block benches take about 123 core-minutes.
+     - Run time of the benches records every bench's CPU time, from the clean-clone CI run of
+       commit fea5dcf: 2640 s on 8 cores and about 240 core-minutes. Not met, see the pending
+       list: the converter stops on the kit's models and needs 38 to 43 minutes a corner where
+       it runs through, and the 26 trim searches of the whole-core fida and coefficients
+       benches take about 100 core-minutes.
 

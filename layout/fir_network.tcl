@@ -110,7 +110,7 @@ set y [place_cells bootstrap_switch 0 [expr {$y + 0.3}] boot {
 }]
 
 # SWITCHES
-# The P half mirrors the N half.
+# The P half mirrors the N half here; the routing channels above do not mirror.
 set switches {
     {sg13_lv_nmos 1 0.13 1 R1P G5R1P TOPP}
     {sg13_lv_nmos 1 0.13 1 R1N VSS TOPP}
