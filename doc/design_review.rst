@@ -69,7 +69,7 @@ results table of the README.
      - The FIR network had no supply pins, so a well could only sit at VCM.
      - major
      - VDD and VSS pins on fir_network.
-     - Waits for the drawn fir_network and its LVS.
+     - LVS of the drawn fir_network in signoff/fida.toml and signoff/fir_network.toml.
    * - R8
      - DVALID only on a changed code drops codes and biases a decimator.
      - major
@@ -125,7 +125,8 @@ results table of the README.
      - major
      - The convert ramp runs near -0.85 FS at slow_cold and near +0.85 FS at typical and fast_hot.
      - convert bench at slow_cold. On the kit's models the run stops in its first conversion; on
-       the diagnostic models it converts all ten at -0.85 FS (codes 192 to 196). Listed.
+       the diagnostic models it converts all ten at -0.85 FS (codes 192 to 196 after the
+       first). Listed.
    * - C4
      - ph4 lasted 50 ns in the table while the FIDA was sized for 60 ns, an 8 % gain loss
        that no converter row measures.

@@ -13,8 +13,8 @@ from nsadc import kit, sim
 
 # The kit's compiled PSP model returns NaN (the square root of a small negative number) in
 # some Newton iterations of the whole converter, and the run then stops with 'timestep too
-# small'. This copy switches off the current paths around which that happens; it is never
-# used by the product or by signoff.
+# small'. With gate current, GIDL and impact ionisation off in this copy the bench runs
+# through. The product and signoff never use it.
 SWITCHES = ("swigate", "swgidl", "swimpact")
 PARAMETER_FILE = "sg13g2_moslv_parm.lib"
 COPY = Path(tempfile.gettempdir()) / "nsadc-diagnostic-models"
@@ -73,7 +73,7 @@ def header(corner: dict, models: Path) -> str:
 
 # CELLS
 
-def core_cells(folder: Path) -> Path:
+def core_cells(folder: Path) -> tuple:
     """Cells of the converter and signoff's .spiceinit: extracted FIDA and FIR network, schematic leaves."""
     out = folder / "cells_run"
     done = subprocess.run(["signoff", "sim", "signoff/nsadc.toml", CELLS_BENCH, "--corner", "typ",
