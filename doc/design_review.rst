@@ -188,8 +188,8 @@ results table of the README.
      - The converter runs at the loosest options whose codes equal a tight run's, and CI is held
        to 200 core-minutes with no bench over 30 minutes of CPU.
      - Run time of the benches records every bench's CPU time, from the clean-clone CI run of
-       commit fea5dcf: 2640 s on 8 cores and about 240 core-minutes. Not met, see the pending
+       commit cfc02c1: 2580 s on 8 cores and about 225 core-minutes. Not met, see the pending
        list: the converter stops on the kit's models and needs 38 to 43 minutes a corner where
        it runs through, and the 26 trim searches of the whole-core fida and coefficients
-       benches take about 100 core-minutes.
+       benches take about 95 core-minutes.
 

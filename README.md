@@ -26,20 +26,20 @@ DOUT rises with INP − INN.
 ## Results
 
 Figures from the clean-clone CI run of 2026-12-20 (`bash .ci/run` in a fresh clone of commit
-fea5dcf on 8 cores: 2640 s of wall time, all three configurations SIGNOFF OPEN, exit 0), except
-where another run is named. The FIDA and the FIR network are simulated from their extracted
+cfc02c1 on 8 cores: 2580 s of wall time, signoff/nsadc.toml SIGNOFF OPEN, signoff/fida.toml and
+signoff/fir_network.toml SIGNOFF PASS, exit 0), except where another run is named. The FIDA and the FIR network are simulated from their extracted
 layouts (capacitance only), every other leaf from its schematic with estimated wire loads. Worst
 corner unless a corner is named.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | FIDA gain after trim (extracted FIDA and FIR network) | 14.5 to 17.5 | 16.78 (fast_hot, code 11), 16.84 (typ, code 4), 17.19 (slow_cold, code 9) | met |
-| FIDA gain after trim, drawn blocks alone (signoff/fida.toml, signoff sim runs of 2026-12-20) | 14.5 to 17.5 | 16.84 (typ), 17.12 (slow_cold), 16.82 (fast_hot), codes 4, 9, 11 | met |
+| FIDA gain after trim, drawn blocks alone (signoff/fida.toml) | 14.5 to 17.5 | 16.84 (typ), 17.12 (slow_cold), 16.82 (fast_hot), codes 4, 9, 11 | met |
 | FIDA gain after trim, 8 mismatch samples at typ | 14.5 to 17.5 | 16.82 to 16.86 | met |
 | FIDA gain after trim, 2 samples each at slow_cold and fast_hot (own row) | 14.5 to 17.5 | 16.74 to 17.41 | met |
 | G·β1 after trim | 1.852 to 2.046 | 1.958 (slow_cold, typ) to 1.980 (fast_hot) | met |
 | G·β2γ after trim | 0.95 to 1.05 | 0.978 (fast_hot) to 0.987 (slow_cold) | met |
-| G·β2γ after trim, drawn blocks alone (signoff/fir_network.toml, signoff sim runs of 2026-12-20) | 0.95 to 1.05 | 0.982 (typ, fast_hot) to 0.984 (slow_cold) | met |
+| G·β2γ after trim, drawn blocks alone (signoff/fir_network.toml) | 0.95 to 1.05 | 0.982 (typ, fast_hot) to 0.984 (slow_cold) | met |
 | G·β1 and G·β2γ, 8 mismatch samples at typ | as above | 1.950 to 1.957, 0.979 to 0.983 | met |
 | G·β1 and G·β2γ, 2 samples each at slow_cold and fast_hot (own rows) | as above | 1.950 to 1.984, 0.975 to 1.001 | met |
 | FIDA gain with one code (4) at every corner (stretch) | 12 to 20 | 15.44 (fast_hot) to 16.80 (typ) | met |
@@ -93,8 +93,8 @@ make test             # the tests alone (installs the Python packages, builds ne
 requirements.txt), then runs `make test` and `signoff run` on the three configurations side by
 side (signoff/nsadc.toml for the whole converter, signoff/fida.toml and signoff/fir_network.toml
 for the two drawn blocks), and prints `signoff/pending`. The clean-clone run named above took
-2640 s of wall time on 8 cores and about 240 core-minutes (Run time of the benches), so on a
-machine of two cores it would end near two hours (see the pending list). While designing, one bench at
+2580 s of wall time on 8 cores and about 225 core-minutes (Run time of the benches), so on a
+machine of two cores it would take close to its two hours (see the pending list). While designing, one bench at
 one corner runs as `signoff sim signoff/nsadc.toml BENCH --corner typ`.
 
 Recorded runs that CI does not repeat: `make convergence` (simulator options of the precision
