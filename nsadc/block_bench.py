@@ -40,7 +40,7 @@ xdecvdd VDD VSS cap_cmim w=20u l=20u m=16
 xdecvcm VCM VSS cap_cmim w=20u l=20u m=4
 .ends block_core"""
 
-# Ideal switches: ron keeps the settling of 3.3 pF under 0.2 ns, roff leaks under 1 uV a conversion.
+# Ideal switches: ron gives a 0.17 ns time constant on the 3.4 pF top plate, roff leaks under 1 uV a conversion.
 SWITCH_MODEL = ".model sampling_switch sw vt=0.5 vh=0.1 ron=50 roff=1e12"
 
 
