@@ -34,8 +34,13 @@ module tb_sar_controller;
                           `PH4_RISE, `DVALID_RISE, 0.0};
   real falls [PHASES] = '{`PHT_FALL, `SAMPLE_FALL, `DRIVE_FALL, `PH5_FALL, `PH1_FALL, `PH2_FALL, `PH3_FALL,
                           `PH4_FALL, `DVALID_FALL, 0.0};
-  logic reset_high [PHASES] = '{`PHT_RESET, `SAMPLE_RESET, `DRIVE_RESET, `PH5_RESET, `PH1_RESET, `PH2_RESET,
-                                `PH3_RESET, `PH4_RESET, `DVALID_RESET, 1'b0};
+  // phases that pulse in the clearing pass after reset
+  logic clears [PHASES] = '{`PHT_CLEAR, `SAMPLE_CLEAR, `DRIVE_CLEAR, `PH5_CLEAR, `PH1_CLEAR, `PH2_CLEAR,
+                            `PH3_CLEAR, `PH4_CLEAR, `DVALID_CLEAR, 1'b0};
+
+  // Phases whose gate line is boosted or bootstrapped: each charges only while its phase
+  // is low, so none may stay high longer than its window, in reset or anywhere else.
+  logic boosted [PHASES] = '{1'b1, 1'b1, 1'b0, 1'b1, 1'b1, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0};
 
   function automatic logic [PHASES-1:0] phase_bits();
     return {pht, sample, drive, ph5, ph1, ph2, ph3, ph4, dvalid, cmpclk};
@@ -92,11 +97,12 @@ module tb_sar_controller;
     return slot >= FIRST_DECISION && slot < LAST_STROBE_END && (slot - $floor(slot)) < 0.5;
   endfunction
 
-  task automatic check_phases(real slot);
+  task automatic check_phases(real slot, logic clearing);
     logic [PHASES-1:0] now = phase_bits();
     for (int p = 0; p < PHASES - 1; p++)
-      expect_bit(names[p], now[PHASES-1-p], in_window(slot, rises[p], falls[p]));
-    expect_bit("cmpclk", cmpclk, strobe_expected(slot));
+      expect_bit(clearing ? {names[p], " in the clearing pass"} : names[p], now[PHASES-1-p],
+                 in_window(slot, rises[p], falls[p]) && (clears[p] || !clearing));
+    expect_bit("cmpclk", cmpclk, strobe_expected(slot) && !clearing);
     expect_known("pos, neg and dout", {pos, neg, dout});
     if (slot >= DAC_CLEAR || slot < FIRST_DECISION + 0.5) begin
       expect_bit("pos cleared", pos === 11'd0, 1'b1);
@@ -107,7 +113,7 @@ module tb_sar_controller;
   task automatic check_reset_state();
     logic [PHASES-1:0] now = phase_bits();
     for (int p = 0; p < PHASES; p++)
-      expect_bit({names[p], " in reset"}, now[PHASES-1-p], reset_high[p]);
+      expect_bit({names[p], " in reset"}, now[PHASES-1-p], 1'b0);
     for (int i = 0; i < 11; i++) begin
       expect_bit($sformatf("pos[%0d] in reset", i), pos[i], 1'b0);
       expect_bit($sformatf("neg[%0d] in reset", i), neg[i], 1'b0);
@@ -116,10 +122,8 @@ module tb_sar_controller;
   endtask
 
   // EDGE MONITOR
-  // Every edge of every phase must fall on its instant in the table. The phases held
-  // on by reset fall at the first rising edge after release, which opens slot 0.
+  // Every edge of every phase must fall on its instant in the table.
   logic running = 1'b0;
-  logic first_slot = 1'b0;
   realtime start_ns = 0.0;
   realtime reset_ns = 0.0;
   logic [PHASES-1:0] last_bits;
@@ -151,8 +155,6 @@ module tb_sar_controller;
     if (p == PHASES - 1)
       on_time = slot > FIRST_DECISION - TOLERANCE_NS / CLK_NS && slot < LAST_STROBE_END
                 && at_slot(fraction, value ? 0.0 : 0.5);
-    else if (!value && reset_high[p] && at_slot(($realtime - start_ns) / CLK_NS, 0.0) && first_slot)
-      on_time = 1'b1;
     else
       on_time = at_slot(slot, value ? rises[p] : falls[p]);
     if (!on_time) fail($sformatf("%s %s at slot %0.3f", names[p], value ? "rose" : "fell", slot));
@@ -173,6 +175,36 @@ module tb_sar_controller;
   always @(posedge dvalid) begin
     dvalid_rises++;
     dvalid_rise_ns = $realtime;
+  end
+
+  // BOOSTED PHASES HELD TOO LONG
+  // Checked every quarter slot from the start, reset included, against the phase's own
+  // window in the table.
+  realtime rise_ns [PHASES];
+  logic last_high [PHASES];
+
+  always @(pht or sample or ph5 or ph1 or ph2 or ph3 or ph4) begin
+    logic [PHASES-1:0] now;
+    now = phase_bits();
+    for (int p = 0; p < PHASES; p++)
+      if (boosted[p] && now[PHASES-1-p] === 1'b1 && last_high[p] !== 1'b1) rise_ns[p] = $realtime;
+    for (int p = 0; p < PHASES; p++) last_high[p] = now[PHASES-1-p];
+  end
+
+  initial begin
+    for (int p = 0; p < PHASES; p++) last_high[p] = 1'b0;
+    forever begin
+      logic [PHASES-1:0] now;
+      #(CLK_NS / 4);
+      now = phase_bits();
+      for (int p = 0; p < PHASES; p++)
+        if (boosted[p]) begin
+          checks++;
+          if (now[PHASES-1-p] !== 1'b0
+              && (now[PHASES-1-p] !== 1'b1 || $realtime - rise_ns[p] > (falls[p] - rises[p]) * CLK_NS + TOLERANCE_NS))
+            fail($sformatf("%s high for longer than its window (rst_n %b)", names[p], rst_n));
+        end
+    end
   end
 
   // SWITCH ORDER
@@ -238,16 +270,27 @@ module tb_sar_controller;
     check_reset_state();
   endtask
 
-  // Checks run from the falling edge that releases reset, and slot 0 begins half a
-  // CLK later.
+  // Checks run from the falling edge that releases reset, and slot 0 of the clearing
+  // pass begins half a CLK later. The pass pulses only its own phases, strobes nothing,
+  // changes no output and gives no DVALID.
   task automatic release_reset();
+    logic [10:0] code_in_reset;
     @(negedge clk);
     rst_n = 1'b1;
     start_ns = $realtime + CLK_NS / 2;
-    first_slot = 1'b1;
     running = 1'b1;
-    #(CLK_NS / 2 + CLK_NS / 4);
-    first_slot = 1'b0;
+    code_in_reset = dout;
+    dvalid_rises = 0;
+    #(CLK_NS / 2);
+    for (int pass = 0; pass < `CLEARING_CONVERSIONS; pass++)
+      for (int half = 0; half < 40; half++) begin
+        #(CLK_NS / 4);
+        check_phases(half / 2.0 + 0.25, 1'b1);
+        expect_bit("dout held in the clearing pass", dout === code_in_reset, 1'b1);
+        #(CLK_NS / 4);
+      end
+    checks++;
+    if (dvalid_rises != 0) fail("dvalid pulsed in the clearing pass");
   endtask
 
   // CONVERSIONS
@@ -260,8 +303,8 @@ module tb_sar_controller;
     for (int n = 0; n < count; n++) begin
       conversion++;
       for (int half = 0; half < 40; half++) begin
-        if (n > 0 || half > 0) #(CLK_NS / 4);
-        check_phases(half / 2.0 + 0.25);
+        #(CLK_NS / 4);
+        check_phases(half / 2.0 + 0.25, 1'b0);
         if (half < 38) expect_bit("dout held", dout === held_code, 1'b1);
         if (half == 38) begin
           check_code(inputs[conversion]);

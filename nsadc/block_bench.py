@@ -49,7 +49,7 @@ SWITCH_MODEL = ".model sampling_switch sw vt=0.5 vh=0.1 ron=50 roff=1e12"
 def _windows(phase: str, conversions: int, skip: dict) -> list:
     windows = [window for index, window in enumerate(sim.phase_windows(phase, conversions, core.START_NS))
                if index not in skip.get(phase, ())]
-    if phase in timing.RESET_HIGH:
+    if phase in timing.CLEARING_PHASES:
         windows.insert(0, core.RESET_NS)
     return windows
 

@@ -10,7 +10,7 @@ from nsadc import sim, timing, trim
 
 PERIOD_NS = timing.SLOTS * timing.CLK_NS
 START_NS = 40.0
-RESET_NS = (10.0, 30.0)     # the controller's reset state, once the supplies have settled
+RESET_NS = (10.0, 30.0)     # one clearing pulse, once the supplies have settled
 FULL_SCALE_V = 1.0          # differential peak at the pins, 2.0 Vppd
 VCM = 0.5
 RESIDUE_V = 2e-3            # differential input of the residue conversions
@@ -177,7 +177,7 @@ def stimulus(levels, code: int, skip=None, step=(), decisions=None) -> str:
         phase = pin.lower()
         windows = [window for index, window in enumerate(sim.phase_windows(phase, len(levels), START_NS))
                    if index not in skip.get(phase, ())]
-        if phase in timing.RESET_HIGH:
+        if phase in timing.CLEARING_PHASES:
             windows.insert(0, RESET_NS)
         sources[pin.lower()] = sim.pulse_train(windows, vdd) if windows else "0"
     sources["cmpclk"] = "0"

@@ -35,14 +35,15 @@ def parse(log: str) -> dict:
 def table_macros() -> list:
     """The timing table as iverilog macros, so the testbench checks the edges that the block benches drive."""
     macros = {"CLK_NS": timing.CLK_NS, "SLOTS": timing.SLOTS, "FIRST_DECISION_SLOT": timing.FIRST_DECISION_SLOT,
-              "DECISIONS": timing.DECISIONS, "DAC_CLEAR_SLOT": timing.DAC_CLEAR_SLOT}
+              "DECISIONS": timing.DECISIONS, "DAC_CLEAR_SLOT": timing.DAC_CLEAR_SLOT,
+              "CLEARING_CONVERSIONS": timing.CLEARING_CONVERSIONS}
     for phase, (start, end) in timing.PHASES.items():
         macros[f"{phase.upper()}_RISE"] = float(start)
         macros[f"{phase.upper()}_FALL"] = float(end)
-        macros[f"{phase.upper()}_RESET"] = "1'b1" if phase in timing.RESET_HIGH else "1'b0"
-    unknown = set(timing.RESET_HIGH) - set(timing.PHASES)
+        macros[f"{phase.upper()}_CLEAR"] = "1'b1" if phase in timing.CLEARING_PHASES else "1'b0"
+    unknown = set(timing.CLEARING_PHASES) - set(timing.PHASES)
     if unknown:
-        raise BenchError(f"reset state names phases not in the table: {sorted(unknown)}")
+        raise BenchError(f"the clearing pass names phases not in the table: {sorted(unknown)}")
     return [f"-D{name}={value}" for name, value in macros.items()]
 
 

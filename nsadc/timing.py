@@ -28,9 +28,11 @@ RESIDUE_SLOT = 15           # last half step done; the residue sits on the top p
 DAC_CLEAR_SLOT = 19.5       # DAC controls return to the reset state as the drivers float
 
 # RESET
-# While RST_N is low the top switch, ph1 and ph3 are held on, so the first conversion
-# starts from a cleared FIR and top plates on VCM; every other phase is held off.
-RESET_HIGH = ("pht", "ph1", "ph3")
+# RST_N holds every phase off, so every gate booster charges. The first conversion after
+# release is a clearing pass that pulses only these phases in their own slots, and the
+# conversions counted after it start from a cleared FIR and top plates on VCM.
+CLEARING_CONVERSIONS = 1
+CLEARING_PHASES = ("pht", "ph1", "ph3")
 
 # CDAC weights in unit capacitors, by decision index (10 is decided first)
 WEIGHTS = [0.5, 1, 2, 4, 8, 8, 16, 32, 64, 128, 256]

@@ -25,7 +25,7 @@ module sar_controller (
 
   // SLOT COUNTER
   // Reset parks the counter on the last slot, so the first rising edge after
-  // reset release opens slot 0 of the first conversion.
+  // reset release opens slot 0 of the clearing pass.
   logic [4:0] slot;
   logic [4:0] next_slot;
 
@@ -35,36 +35,52 @@ module sar_controller (
     if (!rst_n) slot <= LAST_SLOT[4:0];
     else        slot <= next_slot;
 
-  // RISING-EDGE WINDOWS
-  // Each flop holds for whole slots, starting at the rising edge that opens them. Reset
-  // holds the top switch, ph1 and ph3 on, so the FIR and the top plates are cleared
-  // before the first conversion. The first rising edge after release drops ph1 and ph3,
-  // and the top switch stays on into slot 2 as in every conversion.
-  logic pht_on, sample_on, drive_on, ph5_on, ph1_on, ph2_cut, ph3_cut, ph3_hold, ph4_on, dvalid_on;
+  // CLEARING PASS
+  // A gate booster charges only while its phase is low, so reset holds every phase
+  // off. The first conversion after release is a clearing pass in which only the top
+  // switch, ph1 and ph3 pulse, and puts the top plates, Cd, Cres1, Cres2 and the FIDA
+  // outputs on VCM before the first counted ph5.
+  logic parked, clearing, next_clearing;
+
+  assign next_clearing = (next_slot == 5'd0) ? parked : clearing;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      pht_on    <= 1'b1;
+      parked   <= 1'b1;
+      clearing <= 1'b1;
+    end else begin
+      parked   <= 1'b0;
+      clearing <= next_clearing;
+    end
+
+  // RISING-EDGE WINDOWS
+  // Each flop holds for whole slots, starting at the rising edge that opens them.
+  logic pht_on, sample_on, drive_on, ph5_on, ph1_on, ph2_cut, ph3_cut, ph4_on, dvalid_on;
+  logic counted;
+
+  assign counted = !next_clearing;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      pht_on    <= 1'b0;
       sample_on <= 1'b0;
       drive_on  <= 1'b0;
       ph5_on    <= 1'b0;
-      ph1_on    <= 1'b1;
+      ph1_on    <= 1'b0;
       ph2_cut   <= 1'b0;
       ph3_cut   <= 1'b0;
-      ph3_hold  <= 1'b1;
       ph4_on    <= 1'b0;
       dvalid_on <= 1'b0;
     end else begin
       pht_on    <= next_slot <= 5'd1;
-      sample_on <= next_slot <= 5'd2;
-      drive_on  <= next_slot >= 5'd3;
-      ph5_on    <= next_slot == 5'd3;
+      sample_on <= counted && next_slot <= 5'd2;
+      drive_on  <= counted && next_slot >= 5'd3;
+      ph5_on    <= counted && next_slot == 5'd3;
       ph1_on    <= next_slot == 5'd4;
       ph2_cut   <= next_slot == 5'd7;
       ph3_cut   <= next_slot == 5'd9;
-      ph3_hold  <= 1'b0;
-      ph4_on    <= next_slot >= 5'd16 && next_slot <= 5'd18;
-      dvalid_on <= next_slot == LAST_SLOT[4:0];
+      ph4_on    <= counted && next_slot >= 5'd16 && next_slot <= 5'd18;
+      dvalid_on <= counted && next_slot == LAST_SLOT[4:0];
     end
 
   // FALLING-EDGE WINDOWS
@@ -82,7 +98,7 @@ module sar_controller (
       sample_cut <= slot == 5'd2;
       drive_cut  <= slot == LAST_SLOT[4:0];
       ph5_cut    <= slot == 5'd3;
-      ph2_on     <= slot == 5'd5 || slot == 5'd6;
+      ph2_on     <= !clearing && (slot == 5'd5 || slot == 5'd6);
       ph3_on     <= slot == 5'd7 || slot == 5'd8;
     end
 
@@ -96,22 +112,24 @@ module sar_controller (
   assign ph5    = ph5_on & ~ph5_cut;
   assign ph1    = ph1_on;
   assign ph2    = ph2_on & ~ph2_cut;
-  assign ph3    = (ph3_on & ~ph3_cut) | ph3_hold;
+  assign ph3    = ph3_on & ~ph3_cut;
   assign ph4    = ph4_on;
   assign dvalid = dvalid_on;
 
   // GATED CLOCKS
   // Every enable is forced off while reset is asserted, so no gated clock toggles
-  // during reset, although the counter is parked on slot 19. The gated clocks keep
-  // their names through synthesis, because the testbench watches them.
+  // during reset, although the counter is parked on slot 19. The clearing pass strobes
+  // nothing and loads no code. The gated clocks keep their names through synthesis,
+  // because the testbench watches them.
   (* keep *) logic strobe_clock;
   (* keep *) logic sar_clock;   // falling edges of CLK
   (* keep *) logic load_clock;
   logic strobe_enable, sar_enable, load_enable;
 
-  assign strobe_enable = rst_n && slot >= FIRST_DECISION - 1 && slot < LAST_DECISION;
-  assign sar_enable    = rst_n && ((slot >= FIRST_DECISION && slot <= LAST_DECISION) || slot == LAST_SLOT);
-  assign load_enable   = rst_n && next_slot == LAST_SLOT;
+  assign strobe_enable = rst_n && !clearing && slot >= FIRST_DECISION - 1 && slot < LAST_DECISION;
+  assign sar_enable    = rst_n && ((!clearing && slot >= FIRST_DECISION && slot <= LAST_DECISION)
+                                   || slot == LAST_SLOT);
+  assign load_enable   = rst_n && !clearing && next_slot == LAST_SLOT;
 
   clock_gate strobe_gate (.clock(clk), .enable(strobe_enable), .gated(strobe_clock));
   clock_gate sar_gate (.clock(~clk), .enable(sar_enable), .gated(sar_clock));

@@ -30,12 +30,15 @@ def test_bench_takes_its_edges_from_the_timing_table(monkeypatch):
     assert logic_bench.simulate(logic_bench.RTL)["failures"] > 0
 
 
-def test_bench_takes_its_reset_state_from_the_timing_table(monkeypatch):
-    monkeypatch.setattr(timing, "RESET_HIGH", ("pht", "ph1"))
+def test_bench_takes_its_clearing_pass_from_the_timing_table(monkeypatch):
+    monkeypatch.setattr(timing, "CLEARING_PHASES", ("pht", "ph1"))
     assert logic_bench.simulate(logic_bench.RTL)["failures"] > 0
-    monkeypatch.setattr(timing, "RESET_HIGH", ("pht", "ph1", "ph3", "phx"))
+    monkeypatch.setattr(timing, "CLEARING_PHASES", ("pht", "ph1", "ph3", "phx"))
     with pytest.raises(logic_bench.BenchError):
         logic_bench.simulate(logic_bench.RTL)
+    monkeypatch.setattr(timing, "CLEARING_PHASES", ("pht", "ph1", "ph3"))
+    monkeypatch.setattr(timing, "CLEARING_CONVERSIONS", 2)
+    assert logic_bench.simulate(logic_bench.RTL)["failures"] > 0
 
 
 def test_parse_reads_the_closing_lines():
