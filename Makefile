@@ -5,9 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := bootstrap_switch gate_booster top_switch cdac comparator fida fir_network
 NETLISTS := $(patsubst %,build/spice/%.spice,$(LEAVES))
 
-.PHONY: all netlists controller headroom deps test signoff clean layout figures convergence crossed convert-diagnostic
+.PHONY: all netlists controller decoder headroom deps test signoff clean layout figures convergence crossed
 
-all: netlists controller layout
+all: netlists controller decoder layout
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
@@ -32,6 +32,13 @@ controller: build/spice/sar_controller.spice
 build/spice/sar_controller.spice: rtl/sar_controller.sv synth/sar_controller.tcl synth/netlist.py
 	@mkdir -p build/spice build/controller
 	TMPDIR=/tmp yosys -q -l build/controller/yosys.log -c synth/sar_controller.tcl
+
+# TRIM DECODER
+decoder: build/spice/trim_decoder.spice
+
+build/spice/trim_decoder.spice: rtl/trim_decoder.sv synth/trim_decoder.tcl synth/netlist.py
+	@mkdir -p build/spice build/trim_decoder
+	TMPDIR=/tmp yosys -q -l build/trim_decoder/yosys.log -c synth/trim_decoder.tcl
 
 # HEADROOM TABLE
 headroom: doc/headroom.rst
@@ -65,10 +72,6 @@ convergence: all
 
 crossed: all
 	python3 -m nsadc.crossed doc/crossed_corners.rst
-
-# the converter rows' stand-in while the kit's compiled PSP model stops the bench
-convert-diagnostic: all
-	python3 -m nsadc.diagnostic run doc/convert_diagnostic.rst
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -18,10 +18,12 @@ set logic_n {
     {sg13_lv_nmos 0.5 0.13 1 AB2 A VSS}
     {sg13_lv_nmos 0.5 0.13 1 A2 AB2 VSS}
     {sg13_lv_nmos 1 0.13 1 RB CH VSS}
-    {sg13_lv_nmos 1 0.13 1 BK0 TRIM0 RB}
-    {sg13_lv_nmos 1 0.13 1 BK1 TRIM1 RB}
-    {sg13_lv_nmos 2 0.13 1 BK2 TRIM2 RB}
-    {sg13_lv_nmos 2 0.13 2 BK3 TRIM3 RB}
+    {sg13_lv_nmos 1 0.13 1 BK0 BANK0 RB}
+    {sg13_lv_nmos 1 0.13 1 BK1 BANK1 RB}
+    {sg13_lv_nmos 1.5 0.13 1 BK2 BANK2 RB}
+    {sg13_lv_nmos 1 0.13 2 BK3 BANK3 RB}
+    {sg13_lv_nmos 1.5 0.13 3 BK4 BANK4 RB}
+    {sg13_lv_nmos 2 0.13 4 BK5 BANK5 RB}
 }
 set logic_p {
     {sg13_lv_pmos 1 0.13 1 AMPB AMP VDD}
@@ -35,19 +37,21 @@ set logic_p {
     {sg13_lv_pmos 1 0.13 1 A AB VDD}
     {sg13_lv_pmos 1 0.13 1 AB2 A VDD}
     {sg13_lv_pmos 1 0.13 1 A2 AB2 VDD}
-    {sg13_lv_pmos 0.5 0.13 1 BK0 TRIM0 RT}
-    {sg13_lv_pmos 0.5 0.13 1 BK1 TRIM1 RT}
-    {sg13_lv_pmos 0.5 0.13 1 BK2 TRIM2 RT}
-    {sg13_lv_pmos 0.5 0.13 1 BK3 TRIM3 RT}
+    {sg13_lv_pmos 0.5 0.13 1 BK0 BANK0 RT}
+    {sg13_lv_pmos 0.5 0.13 1 BK1 BANK1 RT}
+    {sg13_lv_pmos 0.5 0.13 1 BK2 BANK2 RT}
+    {sg13_lv_pmos 0.5 0.13 1 BK3 BANK3 RT}
+    {sg13_lv_pmos 0.5 0.13 1 BK4 BANK4 RT}
+    {sg13_lv_pmos 0.5 0.13 1 BK5 BANK5 RT}
     {sg13_lv_pmos 2 0.13 1 RT CHB VDD}
 }
 
-set y [lay::channel sd_logic_n 0 17]
+set y [lay::channel sd_logic_n 0 19]
 lay::mosrow 0 $y VSS g_logic_n sd_logic_n $logic_n
-set y [lay::channel g_logic_n [expr {$y + [lay::rowheight $logic_n] + 0.3}] 15]
-set y [lay::channel sd_logic_p [expr {$y + 0.5}] 17]
+set y [lay::channel g_logic_n [expr {$y + [lay::rowheight $logic_n] + 0.3}] 17]
+set y [lay::channel sd_logic_p [expr {$y + 0.5}] 19]
 set rows [lay::mosrow 0 $y VDD g_logic_p sd_logic_p $logic_p 1.0]
-set y [lay::channel g_logic_p [expr {$y + [lay::rowheight $logic_p] + 0.3}] 15]
+set y [lay::channel g_logic_p [expr {$y + [lay::rowheight $logic_p] + 0.3}] 17]
 set y [lay::channel core_below [expr {$y + 0.3}] 6]
 
 # AMPLIFIER CORE
@@ -200,42 +204,45 @@ exit_tie VDD caps [expr {$left + 0.4}] $tie_p
 set y [expr {$tie_p + 0.8}]
 
 # RESERVOIR AND TRIM BANK
-# A 5 x 5 array of 14 um units with point symmetry about the single BK0 unit. Every top plate
-# is RT on TopMetal1; each bottom plate drops to a Metal3 line of its own net in its column.
-set plan {
-    {BK3 RB  BK2 RB  RB}
-    {RB  BK3 BK2 BK3 RB}
-    {BK3 BK1 BK0 BK1 BK3}
-    {RB  BK3 BK2 BK3 RB}
-    {RB  RB  BK2 RB  BK3}
+# Ca and the six bank bits are 143 units of 7.3 um in 13 columns of 11, filled column by
+# column from the bottom. Every top plate is RT on TopMetal1; each bottom plate drops to a
+# Metal3 line of its own net in its column.
+set fill {}
+foreach {net count} {RB 33 BK5 49 BK4 31 BK3 15 BK2 9 BK1 4 BK0 2} {
+    lappend fill {*}[lrepeat $count $net]
 }
-set unit [lay::device cap_cmim w 14 l 14]
-set pitch 16.2
-set y [lay::channel caps [expr {$y + 0.3}] 10]
+set columns 13
+set rows_each 11
+set size 7.3
+set half [expr {$size / 2.0}]
+set unit [lay::device cap_cmim w $size l $size]
+set pitch [expr {$size + 2.2}]
+set y [lay::channel caps [expr {$y + 0.3}] 12]
 set left 0.0
 set bottom [expr {$y + 12.0}]
-for {set column 0} {$column < 5} {incr column} {
-    set nets [lsort -unique [lmap row $plan {lindex $row $column}]]
-    set cx [expr {$left + 7.6 + $column * $pitch}]
-    for {set row 0} {$row < 5} {incr row} {
-        set cy [expr {$bottom + 7.6 + $row * $pitch}]
+for {set column 0} {$column < $columns} {incr column} {
+    set plan [lrange $fill [expr {$column * $rows_each}] [expr {($column + 1) * $rows_each - 1}]]
+    set nets [lsort -unique $plan]
+    set cx [expr {$left + $half + 0.6 + $column * $pitch}]
+    for {set row 0} {$row < $rows_each} {incr row} {
+        set cy [expr {$bottom + $half + 0.6 + $row * $pitch}]
         lay::place $unit $cx $cy
-        set net [lindex $plan $row $column]
-        set lx [expr {$cx - 7.0 + 0.6 * [lsearch $nets $net]}]
-        set ly [expr {$cy - 7.3}]
+        set lx [expr {$cx - $half + 0.3 + 0.6 * [lsearch $nets [lindex $plan $row]]}]
+        set ly [expr {$cy - $half - 0.3}]
         lay::via via4 $lx $ly
         lay::via via3 $lx $ly
-        lay::terminal $net caps $lx $ly m3
-        if {$column < 4} {
-            lay::rect m6 [expr {$cx + 6.8}] [expr {$cy - 1.0}] [expr {$cx + $pitch - 6.8}] [expr {$cy + 1.0}]
+        lay::terminal [lindex $plan $row] caps $lx $ly m3
+        if {$column < $columns - 1} {
+            lay::rect m6 [expr {$cx + $half - 0.2}] [expr {$cy - 1.0}] [expr {$cx + $pitch - $half + 0.2}] [expr {$cy + 1.0}]
         }
-        if {$row < 4} {
-            lay::rect m6 [expr {$cx - 1.0}] [expr {$cy + 6.8}] [expr {$cx + 1.0}] [expr {$cy + $pitch - 6.8}]
+        if {$row < $rows_each - 1} {
+            lay::rect m6 [expr {$cx - 1.0}] [expr {$cy + $half - 0.2}] [expr {$cx + 1.0}] [expr {$cy + $pitch - $half + 0.2}]
         }
     }
 }
-foreach column {1 3} {
-    set cx [expr {$left + 7.6 + $column * $pitch}]
+# RT leaves the bottom row at the right of four columns, clear of the bottom-plate lines.
+foreach column {2 5 7 10} {
+    set cx [expr {$left + $half + 0.6 + $column * $pitch + $half - 1.0}]
     set py [expr {$bottom - 1.6}]
     lay::rect m6 [expr {$cx - 1.0}] [expr {$py - 0.82}] [expr {$cx + 1.0}] [expr {$bottom + 1.0}]
     lay::via via5 $cx $py
@@ -245,9 +252,9 @@ foreach column {1 3} {
 }
 
 # WIRING AND PORTS
-set ports {VDD VSS INP INN AMP TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN}
+set ports {VDD VSS INP INN AMP BANK5 BANK4 BANK3 BANK2 BANK1 BANK0 OUTP OUTN}
 # The capacitor nets' spines pass beside the array's column lines, the others close to the rows.
-set spines [lay::route [expr {$rows + 2.5}] $ports {} {RT RB BK0 BK1 BK2 BK3} [expr {[lindex [lay::cellbox_now] 2] + 3.0}]]
+set spines [lay::route [expr {$rows + 2.5}] $ports {} {RT RB BK0 BK1 BK2 BK3 BK4 BK5} [expr {[lindex [lay::cellbox_now] 2] + 3.0}]]
 set number 1
 foreach port $ports {
     switch $port {

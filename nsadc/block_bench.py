@@ -2,7 +2,7 @@
 import sys
 
 from nsadc import coefficients_bench as core
-from nsadc import sim, timing
+from nsadc import sim, timing, trim
 
 CELLS = ("fida", "fir_network")
 PHASE_PINS = ["PH1", "PH2", "PH3", "PH4", "PH5"]
@@ -14,11 +14,13 @@ CORE_WIRING = "20f"         # nsadc_core, cwtopp and cwtopn
 CDAC_WIRING = "40f"         # cdac, CWTOP
 COMPARATOR_INPUT = "12f"    # one input gate, CMPCLK low, at VCM (typ)
 
+BANK_WIRING = "\n".join(f"cw{pin.lower()} {pin} VSS 10f" for pin in trim.BANK_PINS)
+
 # The wrapper keeps the instance and net names of nsadc_core (xcore, xfida, xfir, TOPP, TOPN),
 # so the probes, vectors and FIDA start state of the core benches apply unchanged.
 BLOCK_CORE = f"""\
-.subckt block_core VDD VSS VCM LEVELP LEVELN SAMPLING PH1 PH2 PH3 PH4 PH5 TRIM3 TRIM2 TRIM1 TRIM0
-xfida VDD VSS TOPP TOPN PH4 TRIM3 TRIM2 TRIM1 TRIM0 FIDAP FIDAN fida
+.subckt block_core VDD VSS VCM LEVELP LEVELN SAMPLING PH1 PH2 PH3 PH4 PH5 {" ".join(trim.BANK_PINS)}
+xfida VDD VSS TOPP TOPN PH4 {" ".join(trim.BANK_PINS)} FIDAP FIDAN fida
 xfir VDD VSS VCM TOPP TOPN PH1 PH2 PH3 PH4 PH5 FIDAP FIDAN fir_network
 
 * top plates: the CDAC units with their bottom plates held on VSS, wiring, comparator input
@@ -34,6 +36,9 @@ ccmpn TOPN VSS {COMPARATOR_INPUT}
 * top switch and sampling: ideal switches to the residue levels
 stopp LEVELP TOPP SAMPLING VSS sampling_switch
 stopn LEVELN TOPN SAMPLING VSS sampling_switch
+
+* bank lines from the trim decoder, wire loads as in nsadc_core
+{BANK_WIRING}
 
 * decoupling as in nsadc_core
 xdecvdd VDD VSS cap_cmim w=20u l=20u m=16
@@ -67,9 +72,10 @@ def stimulus(levels, code: int, skip=None) -> str:
     for pin in PHASE_PINS:
         windows = _windows(pin.lower(), len(levels), skip)
         sources[pin.lower()] = sim.pulse_train(windows, vdd) if windows else "0"
-    for pin, bit in zip(core.TRIM_PINS, core.trim_bits(code)):
+    # the decoder's word for CODE, as the core's trim decoder drives the bank pins
+    for pin, bit in zip(trim.BANK_PINS, trim.bank_bits(code)):
         sources[pin.lower()] = f"{bit * vdd}"
-    pins = [pin.lower() for pin in PHASE_PINS + core.TRIM_PINS]
+    pins = [pin.lower() for pin in PHASE_PINS + trim.BANK_PINS]
 
     lines = [
         "* DRAWN CELLS AND THEIR LOAD",

@@ -28,7 +28,6 @@ VECTORS = {
 SAVES = "save v(xcore.topp) v(xcore.topn) v(xcore.xfir.r1p) v(xcore.xfir.r1n)"
 FIDA_GATES = ["xcore.xfida.gp", "xcore.xfida.gn"]
 DECISION_PINS = [f"POS{i}" for i in range(10, -1, -1)] + [f"NEG{i}" for i in range(10, -1, -1)]
-TRIM_PINS = ["TRIM3", "TRIM2", "TRIM1", "TRIM0"]
 PHASE_PINS = ["PHT", "SAMPLE", "DRIVE", "PH1", "PH2", "PH3", "PH4", "PH5"]
 
 # A 1 ns step limit moves G and the taps by under 0.1 % against 0.25 ns.
@@ -67,12 +66,6 @@ def at_ns(conversion: int, slot: float) -> float:
 
 def ph4_start_ns(conversion: int) -> float:
     return at_ns(conversion, timing.PHASES["ph4"][0])
-
-
-def trim_bits(code: int) -> list:
-    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= 15:
-        raise ValueError(f"trim code {code!r} is not 0..15")
-    return [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
 # PURE MEASUREMENTS
@@ -166,8 +159,8 @@ def stimulus(levels, code: int, skip=None, step=(), decisions=None) -> str:
     SKIP maps a phase (ph4) to the conversions in which it stays low. STEP lists the
     windows in which the decision of weight 16 is high. DECISIONS, if given, maps each
     decision pin (pos6) to its PWL source and replaces STEP. CMPCLK is held low, so the
-    comparator only loads the top plates. The controller's reset state (top switch, ph1
-    and ph3 on) clears the FIR before the first conversion.
+    comparator only loads the top plates. A clearing pulse of the top switch, ph1 and ph3
+    clears the FIR before the first conversion.
     """
     corner = sim.corner()
     vdd, vref = corner["vdd"], corner["vref"]
@@ -181,14 +174,15 @@ def stimulus(levels, code: int, skip=None, step=(), decisions=None) -> str:
             windows.insert(0, RESET_NS)
         sources[pin.lower()] = sim.pulse_train(windows, vdd) if windows else "0"
     sources["cmpclk"] = "0"
-    for pin, bit in zip(TRIM_PINS, trim_bits(code)):
+    # the decoder's bank word for CODE, as the top level's trim decoder drives it
+    for pin, bit in zip(trim.BANK_PINS, trim.bank_bits(code)):
         sources[pin.lower()] = f"{bit * vdd}"
     if decisions is None:
         decisions = {f"pos{STEP_INDEX}": sim.pulse_train(step, vdd)} if step else {}
     sources.update(decisions)
     sources["dac_low"] = "0"
     dac = [pin.lower() if pin.lower() in decisions else "dac_low" for pin in DECISION_PINS]
-    pins = [p.lower() for p in PHASE_PINS] + ["cmpclk"] + dac + [p.lower() for p in TRIM_PINS]
+    pins = [p.lower() for p in PHASE_PINS] + ["cmpclk"] + dac + [p.lower() for p in trim.BANK_PINS]
 
     # every deck has the same instances in the same order, so that a mismatch sample draws
     # the same devices in each of its runs

@@ -4,7 +4,7 @@ import sys
 from nsadc import sim
 from nsadc.coefficients_bench import measure_gain, trim_search
 
-NOMINAL_CODE = 4            # the code that typ chooses, held at every corner for the stretch row
+NOMINAL_CODE = 8            # the code that typ chooses, held at every corner for the stretch row
 
 
 def gains_at(codes, known: dict) -> dict:

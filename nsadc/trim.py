@@ -10,6 +10,34 @@ G_BETA2_GAMMA_TARGET = 1.0
 MAX_TAP_RUNS = 3
 MARGIN = 0.005              # predicted error within which a neighbour is measured as well
 
+# RESERVOIR BANK
+# The FIDA's reservoir is a fixed part plus six switched bits of one MIM unit, and the trim
+# decoder (rtl/trim_decoder.sv) turns each code into one bank word. G flattens as the
+# reservoir grows (about its 0.45 power near 33 units, 0.15 to 0.2 above 120), so the words
+# widen the reservoir steps from under 5 % to 24 % and the steps of G stay near 3 %.
+FIXED_UNITS = 33
+BANK_UNITS = (2, 4, 9, 15, 31, 49)      # BANK0 to BANK5
+BANK_WORDS = (0b000000, 0b000001, 0b000010, 0b000011, 0b000100, 0b000101, 0b000110, 0b001000,
+              0b001010, 0b001101, 0b010001, 0b010100, 0b100000, 0b100110, 0b110001, 0b111111)
+BANK_PINS = [f"BANK{bit}" for bit in reversed(range(len(BANK_UNITS)))]
+
+
+def _code(code) -> int:
+    if not isinstance(code, int) or isinstance(code, bool) or code not in CODES:
+        raise ValueError(f"trim code {code!r} is not 0..15")
+    return code
+
+
+def bank_bits(code: int) -> list:
+    """Levels of BANK_PINS (BANK5 first) for CODE."""
+    word = BANK_WORDS[_code(code)]
+    return [(word >> bit) & 1 for bit in reversed(range(len(BANK_UNITS)))]
+
+
+def reservoir_units(code: int) -> int:
+    word = BANK_WORDS[_code(code)]
+    return FIXED_UNITS + sum(units for bit, units in enumerate(BANK_UNITS) if word >> bit & 1)
+
 
 def coefficient_errors(g_beta1: float, g_beta2_gamma: float) -> tuple:
     """Relative errors of the two coefficients against their targets."""
@@ -33,8 +61,9 @@ def _finite(label, values) -> tuple:
 def gain_curve(points: dict):
     """G against code through measured (code: G) points.
 
-    The reservoir grows by one trim unit a code, so G is nearly linear in the code. A
-    quadratic through three or more points takes up the bend, a line serves two.
+    The bank words make G rise by nearly the same ratio every code, so log G is nearly
+    linear in the code. A quadratic in log G through three or more points takes up the
+    bend, a line serves two.
     """
     if len(points) < 2:
         raise ValueError("a gain curve needs two codes or more")
@@ -43,8 +72,8 @@ def gain_curve(points: dict):
     if np.any(gains <= 0):
         raise ValueError(f"non-positive gain in {points}")
     order = min(2, len(points) - 1)
-    coefficients = np.polynomial.polynomial.polyfit(codes, gains, order)
-    return lambda code: float(np.polynomial.polynomial.polyval(code, coefficients))
+    coefficients = np.polynomial.polynomial.polyfit(codes, np.log(gains), order)
+    return lambda code: float(np.exp(np.polynomial.polynomial.polyval(code, coefficients)))
 
 
 def best_code(curve, beta1: float, beta2_gamma: float) -> int:

@@ -46,7 +46,7 @@ def test_decks_hold_only_the_drawn_cells_and_bench_parts(corner, build):
     assert set(called.values()) == set(block_bench.CELLS) | BENCH_PARTS
     assert called["xfida"] == "fida" and called["xfir"] == "fir_network"
     assert called["xcore"] == "block_core"
-    for pin in ("ph1", "ph2", "ph3", "ph4", "ph5", "trim3", "trim2", "trim1", "trim0"):
+    for pin in ("ph1", "ph2", "ph3", "ph4", "ph5", "bank5", "bank4", "bank3", "bank2", "bank1", "bank0"):
         assert called[f"xb{pin}"] == "sg13g2_buf_2"
     netlist = "\n".join(line for line in text.lower().splitlines() if not line.startswith("*"))
     for word in UNDRAWN:
@@ -75,9 +75,12 @@ def test_sampling_opens_before_ph5_in_every_conversion(corner):
 
 
 def test_phases_and_trim_follow_the_controller(corner):
+    # code 5 is 0b000101 and code 13 is 0b100110 in the decoder's table
     text, _ = block_bench.coefficients_deck(5)
-    assert source(text, "vtrim3") == "0.0" and source(text, "vtrim2") == "1.2"
-    assert source(text, "vtrim1") == "0.0" and source(text, "vtrim0") == "1.2"
+    assert [source(text, f"vbank{bit}") for bit in (5, 4, 3, 2, 1, 0)] == ["0.0", "0.0", "0.0", "1.2", "0.0", "1.2"]
+    other, _ = block_bench.gain_deck(13)
+    assert [source(other, f"vbank{bit}") for bit in (5, 4, 3, 2, 1, 0)] == ["1.2", "0.0", "0.0", "1.2", "1.2", "0.0"]
+    assert "xfida VDD VSS TOPP TOPN PH4 BANK5 BANK4 BANK3 BANK2 BANK1 BANK0 FIDAP FIDAN fida" in text
     assert source(text, "vph4") == sim.pulse_train(sim.phase_windows("ph4", 1, 40.0), 1.2)
     gain_text, _ = block_bench.gain_deck(5)
     assert source(gain_text, "vph5") == "0"

@@ -87,15 +87,6 @@ def test_fit_tau0_rejects_bad_input():
         bench.fit_tau0([2, 4, 6, 10, 15], [-1, -2, 1, 2, 3])
 
 
-def test_trim_bits():
-    assert bench.trim_bits(0) == [0, 0, 0, 0]
-    assert bench.trim_bits(5) == [0, 1, 0, 1]
-    assert bench.trim_bits(12) == [1, 1, 0, 0]
-    for bad in (-1, 16, 3.0, True):
-        with pytest.raises(ValueError):
-            bench.trim_bits(bad)
-
-
 def test_input_levels_change_mid_conversion():
     text = bench._input_pwl([2e-3, 0.0], "+")
     change = bench.at_ns(0, 10.0)

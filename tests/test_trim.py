@@ -5,12 +5,12 @@ import pytest
 from nsadc import trim
 
 
-def fida(gain0=13.0, step=0.45, bend=0.0, beta1=0.1218, beta2_gamma=0.0625):
-    """Gain and tap runs of a FIDA whose gain rises by about STEP a code."""
+def fida(gain0=13.0, ratio=1.028, bend=0.0, beta1=0.1218, beta2_gamma=0.0625):
+    """Gain and tap runs of a FIDA whose gain rises by the factor RATIO a code."""
     calls = []
 
     def gain(code):
-        return gain0 + step * code + bend * code * (code - 15)
+        return gain0 * ratio ** code * math.exp(bend * code * (code - 15))
 
     def measure_gain(code):
         calls.append(("gain", code))
@@ -34,10 +34,11 @@ def test_errors_are_relative_to_the_targets():
 
 
 def test_gain_curve_through_two_and_three_points():
-    line = trim.gain_curve({0: 13.0, 15: 19.75})
-    assert line(7) == pytest.approx(13.0 + 0.45 * 7)
-    bent = trim.gain_curve({0: 13.0, 15: 19.75, 5: 14.75})
-    assert bent(5) == pytest.approx(14.75)
+    line = trim.gain_curve({0: 13.0, 15: 13.0 * 1.028 ** 15})
+    assert line(7) == pytest.approx(13.0 * 1.028 ** 7)
+    assert line(7) < 13.0 + (13.0 * 1.028 ** 15 - 13.0) * 7 / 15
+    bent = trim.gain_curve({0: 13.0, 15: 13.0 * 1.028 ** 15, 5: 15.2})
+    assert bent(5) == pytest.approx(15.2)
     assert bent(10) != pytest.approx(line(10))
 
 
@@ -58,21 +59,22 @@ def test_code_matches_brute_force(gain0, bend):
 
 
 def test_known_code_and_figures():
-    # G = 13 + 0.45 code; 16.0 is reached at code 6.67, so code 7 (G = 16.15) wins
-    measure_gain, measure_taps, calls, _ = fida()
+    # G = 13.3 * 1.028 ** code reaches 16.0 at code 6.7, so code 7 (G = 16.136) wins
+    measure_gain, measure_taps, calls, _ = fida(gain0=13.3)
     result = trim.search(measure_gain, measure_taps, 0.1218, 0.0625)
+    gain = 13.3 * 1.028 ** 7
     assert result["code"] == 7
-    assert result["gain"] == pytest.approx(16.15)
-    assert result["g_beta1"] == pytest.approx(16.15 * 0.1218)
-    assert result["g_beta2_gamma"] == pytest.approx(16.15 * 0.0625)
-    assert result["error"] == pytest.approx(16.15 * 0.0625 - 1.0)
+    assert result["gain"] == pytest.approx(gain)
+    assert result["g_beta1"] == pytest.approx(gain * 0.1218)
+    assert result["g_beta2_gamma"] == pytest.approx(gain * 0.0625)
+    assert result["error"] == pytest.approx(gain * 0.0625 - 1.0)
     assert calls == [("gain", 0), ("gain", 15), ("taps", 7)]
-    assert result["end_gains"] == {0: 13.0, 15: pytest.approx(19.75)}
+    assert result["end_gains"] == {0: 13.3, 15: pytest.approx(13.3 * 1.028 ** 15)}
 
 
 def test_a_wrong_guess_costs_a_second_tap_run():
-    # the guessed ratios are 10 % low, so the first tap run lands two codes too high
-    measure_gain, measure_taps, calls, brute_force = fida()
+    # the guessed ratios are 10 % low, so the first tap run lands four codes too high
+    measure_gain, measure_taps, calls, brute_force = fida(gain0=13.3)
     result = trim.search(measure_gain, measure_taps, 0.1218 * 0.9, 0.0625 * 0.9)
     assert result["code"] == brute_force() == 7
     assert [kind for kind, _ in calls].count("taps") == 2
@@ -127,7 +129,32 @@ def test_negative_second_tap_is_a_result_not_an_error():
 
 def test_a_close_neighbour_is_measured_too():
     # G reaches 16.0 half-way between codes 6 and 7, so both are measured
-    measure_gain, measure_taps, calls, brute_force = fida(gain0=16.0 - 0.45 * 6.5 + 0.001)
+    measure_gain, measure_taps, calls, brute_force = fida(gain0=16.0 / 1.028 ** 6.5 + 0.001)
     result = trim.search(measure_gain, measure_taps, 0.1218, 0.0625)
     assert sorted(code for kind, code in calls if kind == "taps") == [6, 7]
     assert result["code"] == brute_force()
+
+
+def test_bank_words_widen_the_reservoir_steps():
+    units = [trim.reservoir_units(code) for code in trim.CODES]
+    assert units == [33, 35, 37, 39, 42, 44, 46, 48, 52, 59, 66, 73, 82, 95, 115, 143]
+    ratios = [larger / smaller for smaller, larger in zip(units, units[1:])]
+    assert all(ratio > 1.04 for ratio in ratios)
+    assert max(ratios[:4]) < 1.08 and min(ratios[-3:]) > 1.12
+    assert len(set(trim.BANK_WORDS)) == 16 and max(trim.BANK_WORDS) < 2 ** len(trim.BANK_UNITS)
+
+
+def test_bank_bits_put_bank5_first():
+    assert trim.BANK_PINS == ["BANK5", "BANK4", "BANK3", "BANK2", "BANK1", "BANK0"]
+    assert trim.bank_bits(0) == [0, 0, 0, 0, 0, 0]
+    assert trim.bank_bits(4) == [0, 0, 0, 1, 0, 0]
+    assert trim.bank_bits(13) == [1, 0, 0, 1, 1, 0]
+    assert trim.reservoir_units(13) == 33 + 49 + 9 + 4
+
+
+@pytest.mark.parametrize("bad", [-1, 16, 3.0, True, "4", None])
+def test_bank_rejects_codes_outside_the_trim(bad):
+    with pytest.raises(ValueError):
+        trim.bank_bits(bad)
+    with pytest.raises(ValueError):
+        trim.reservoir_units(bad)

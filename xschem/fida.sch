@@ -9,12 +9,14 @@ C {devices/iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -560 0 0 {name=p3 lab=INP}
 C {devices/ipin.sym} -400 -540 0 0 {name=p4 lab=INN}
 C {devices/ipin.sym} -400 -520 0 0 {name=p5 lab=AMP}
-C {devices/ipin.sym} -400 -500 0 0 {name=p6 lab=TRIM3}
-C {devices/ipin.sym} -400 -480 0 0 {name=p7 lab=TRIM2}
-C {devices/ipin.sym} -400 -460 0 0 {name=p8 lab=TRIM1}
-C {devices/ipin.sym} -400 -440 0 0 {name=p9 lab=TRIM0}
-C {devices/opin.sym} -400 -420 0 0 {name=p10 lab=OUTP}
-C {devices/opin.sym} -400 -400 0 0 {name=p11 lab=OUTN}
+C {devices/ipin.sym} -400 -500 0 0 {name=p6 lab=BANK5}
+C {devices/ipin.sym} -400 -480 0 0 {name=p7 lab=BANK4}
+C {devices/ipin.sym} -400 -460 0 0 {name=p8 lab=BANK3}
+C {devices/ipin.sym} -400 -440 0 0 {name=p9 lab=BANK2}
+C {devices/ipin.sym} -400 -420 0 0 {name=p10 lab=BANK1}
+C {devices/ipin.sym} -400 -400 0 0 {name=p11 lab=BANK0}
+C {devices/opin.sym} -400 -380 0 0 {name=p12 lab=OUTP}
+C {devices/opin.sym} -400 -360 0 0 {name=p13 lab=OUTN}
 T {INVERTERS} 0 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=Mpp l=0.3u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l1 sig_type=std_logic lab=PS}
@@ -196,65 +198,93 @@ C {devices/lab_pin.sym} 540 3120 0 1 {name=l130 sig_type=std_logic lab=AB2}
 C {devices/lab_pin.sym} 580 3150 0 0 {name=l131 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 3120 0 0 {name=l132 sig_type=std_logic lab=VSS}
 T {RESERVOIR} 0 3380 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3640 0 0 {name=CA[9:0] model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 3640 0 0 {name=CA[32:0] model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 3610 0 0 {name=l133 sig_type=std_logic lab=RT}
 C {devices/lab_pin.sym} 0 3670 0 0 {name=l134 sig_type=std_logic lab=RB}
-T {Ca: 10 units of 14 x 14 um (296 fF each), separate so that Ca and Cb match} 40 3680 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 560 3640 0 0 {name=CB0 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+T {Ca: 33 units of 7.3 x 7.3 um (81 fF each). The reservoir of code 0 is then 2.7 pF, small enough for G*beta1 at ff, 1.32 V, -40 C. Ca and every bank bit are separate units of one size, so their ratios hold with the perimeter} 40 3680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 560 3640 0 0 {name=CB0[1:0] model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 3610 0 0 {name=l135 sig_type=std_logic lab=RT}
 C {devices/lab_pin.sym} 560 3670 0 0 {name=l136 sig_type=std_logic lab=BK0}
-T {Cb bit 0: 1 unit} 600 3680 0 0 0.15 0.15 {}
+T {Cb bit 0: 2 units, the finest step. Near 33 units G rises as about the 0.45 power of the reservoir, so 2 units (6 %) move G by 2.5 %} 600 3680 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 3640 0 0 {name=Mtn0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 3610 0 0 {name=l137 sig_type=std_logic lab=BK0}
-C {devices/lab_pin.sym} 1100 3640 0 1 {name=l138 sig_type=std_logic lab=TRIM0}
+C {devices/lab_pin.sym} 1100 3640 0 1 {name=l138 sig_type=std_logic lab=BANK0}
 C {devices/lab_pin.sym} 1140 3670 0 0 {name=l139 sig_type=std_logic lab=RB}
 C {devices/lab_pin.sym} 1140 3640 0 0 {name=l140 sig_type=std_logic lab=VSS}
-T {Mtn0 to Mtn3: put a bit in the reservoir; 1, 1, 2 and 4 um at L=0.13u, so bit 3 (2.4 pF) sees about 0.4 kohm} 1160 3680 0 0 0.15 0.15 {}
+T {Mtn0 to Mtn5 put a bit in the reservoir. W is about 1.8 um a pF at L=0.13u (1 um at least), so every bit sees near 1 ns in series with its capacitor} 1160 3680 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 3640 0 0 {name=Mtp0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 3610 0 0 {name=l141 sig_type=std_logic lab=RT}
-C {devices/lab_pin.sym} 1660 3640 0 1 {name=l142 sig_type=std_logic lab=TRIM0}
+C {devices/lab_pin.sym} 1660 3640 0 1 {name=l142 sig_type=std_logic lab=BANK0}
 C {devices/lab_pin.sym} 1700 3670 0 0 {name=l143 sig_type=std_logic lab=BK0}
 C {devices/lab_pin.sym} 1700 3640 0 0 {name=l144 sig_type=std_logic lab=VDD}
-T {Mtp0 to Mtp3, minimum size: an unused bit has both plates on RT, holds no charge and loads RT only with its bottom-plate parasitic} 1720 3680 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=CB1[1:0] model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+T {Mtp0 to Mtp5, minimum size: an unused bit has both plates on RT, holds no charge and loads RT only with its bottom-plate parasitic} 1720 3680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=CB1[3:0] model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 3870 0 0 {name=l145 sig_type=std_logic lab=RT}
 C {devices/lab_pin.sym} 0 3930 0 0 {name=l146 sig_type=std_logic lab=BK1}
-T {Cb bit 1: 2 units} 40 3940 0 0 0.15 0.15 {}
+T {Cb bit 1: 4 units, with bit 0 the 2-unit steps of codes 1 to 3} 40 3940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 3900 0 0 {name=Mtn1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 3870 0 0 {name=l147 sig_type=std_logic lab=BK1}
-C {devices/lab_pin.sym} 540 3900 0 1 {name=l148 sig_type=std_logic lab=TRIM1}
+C {devices/lab_pin.sym} 540 3900 0 1 {name=l148 sig_type=std_logic lab=BANK1}
 C {devices/lab_pin.sym} 580 3930 0 0 {name=l149 sig_type=std_logic lab=RB}
 C {devices/lab_pin.sym} 580 3900 0 0 {name=l150 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3900 0 0 {name=Mtp1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 3870 0 0 {name=l151 sig_type=std_logic lab=RT}
-C {devices/lab_pin.sym} 1100 3900 0 1 {name=l152 sig_type=std_logic lab=TRIM1}
+C {devices/lab_pin.sym} 1100 3900 0 1 {name=l152 sig_type=std_logic lab=BANK1}
 C {devices/lab_pin.sym} 1140 3930 0 0 {name=l153 sig_type=std_logic lab=BK1}
 C {devices/lab_pin.sym} 1140 3900 0 0 {name=l154 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1680 3900 0 0 {name=CB2[3:0] model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 3900 0 0 {name=CB2[8:0] model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 3870 0 0 {name=l155 sig_type=std_logic lab=RT}
 C {devices/lab_pin.sym} 1680 3930 0 0 {name=l156 sig_type=std_logic lab=BK2}
-T {Cb bit 2: 4 units} 1720 3940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4160 0 0 {name=Mtn2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Cb bit 2: 9 units, with bits 0 and 1 the 2-unit steps of codes 4 to 6} 1720 3940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4160 0 0 {name=Mtn2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 4130 0 0 {name=l157 sig_type=std_logic lab=BK2}
-C {devices/lab_pin.sym} -20 4160 0 1 {name=l158 sig_type=std_logic lab=TRIM2}
+C {devices/lab_pin.sym} -20 4160 0 1 {name=l158 sig_type=std_logic lab=BANK2}
 C {devices/lab_pin.sym} 20 4190 0 0 {name=l159 sig_type=std_logic lab=RB}
 C {devices/lab_pin.sym} 20 4160 0 0 {name=l160 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 4160 0 0 {name=Mtp2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 4130 0 0 {name=l161 sig_type=std_logic lab=RT}
-C {devices/lab_pin.sym} 540 4160 0 1 {name=l162 sig_type=std_logic lab=TRIM2}
+C {devices/lab_pin.sym} 540 4160 0 1 {name=l162 sig_type=std_logic lab=BANK2}
 C {devices/lab_pin.sym} 580 4190 0 0 {name=l163 sig_type=std_logic lab=BK2}
 C {devices/lab_pin.sym} 580 4160 0 0 {name=l164 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1120 4160 0 0 {name=CB3[7:0] model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 4160 0 0 {name=CB3[14:0] model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 4130 0 0 {name=l165 sig_type=std_logic lab=RT}
 C {devices/lab_pin.sym} 1120 4190 0 0 {name=l166 sig_type=std_logic lab=BK3}
-T {Cb bit 3: 8 units} 1160 4200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4160 0 0 {name=Mtn3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Cb bit 3: 15 units, alone at code 7 and with the smaller bits at codes 8 and 9} 1160 4200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4160 0 0 {name=Mtn3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 4130 0 0 {name=l167 sig_type=std_logic lab=BK3}
-C {devices/lab_pin.sym} 1660 4160 0 1 {name=l168 sig_type=std_logic lab=TRIM3}
+C {devices/lab_pin.sym} 1660 4160 0 1 {name=l168 sig_type=std_logic lab=BANK3}
 C {devices/lab_pin.sym} 1700 4190 0 0 {name=l169 sig_type=std_logic lab=RB}
 C {devices/lab_pin.sym} 1700 4160 0 0 {name=l170 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4420 0 0 {name=Mtp3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 4390 0 0 {name=l171 sig_type=std_logic lab=RT}
-C {devices/lab_pin.sym} -20 4420 0 1 {name=l172 sig_type=std_logic lab=TRIM3}
+C {devices/lab_pin.sym} -20 4420 0 1 {name=l172 sig_type=std_logic lab=BANK3}
 C {devices/lab_pin.sym} 20 4450 0 0 {name=l173 sig_type=std_logic lab=BK3}
 C {devices/lab_pin.sym} 20 4420 0 0 {name=l174 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 560 4420 0 0 {name=CB4[30:0] model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 4390 0 0 {name=l175 sig_type=std_logic lab=RT}
+C {devices/lab_pin.sym} 560 4450 0 0 {name=l176 sig_type=std_logic lab=BK4}
+T {Cb bit 4: 31 units, for codes 10, 11 and 14} 600 4460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 4420 0 0 {name=Mtn4 l=0.13u w=4.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 4390 0 0 {name=l177 sig_type=std_logic lab=BK4}
+C {devices/lab_pin.sym} 1100 4420 0 1 {name=l178 sig_type=std_logic lab=BANK4}
+C {devices/lab_pin.sym} 1140 4450 0 0 {name=l179 sig_type=std_logic lab=RB}
+C {devices/lab_pin.sym} 1140 4420 0 0 {name=l180 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 4420 0 0 {name=Mtp4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 4390 0 0 {name=l181 sig_type=std_logic lab=RT}
+C {devices/lab_pin.sym} 1660 4420 0 1 {name=l182 sig_type=std_logic lab=BANK4}
+C {devices/lab_pin.sym} 1700 4450 0 0 {name=l183 sig_type=std_logic lab=BK4}
+C {devices/lab_pin.sym} 1700 4420 0 0 {name=l184 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 0 4680 0 0 {name=CB5[48:0] model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 4650 0 0 {name=l185 sig_type=std_logic lab=RT}
+C {devices/lab_pin.sym} 0 4710 0 0 {name=l186 sig_type=std_logic lab=BK5}
+T {Cb bit 5: 49 units, alone at code 12 and in codes 13 to 15. With every bit in, the reservoir is 143 units (11.6 pF), enough for G*beta2*gamma at ss, 1.08 V, 105 C} 40 4720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 4680 0 0 {name=Mtn5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 4650 0 0 {name=l187 sig_type=std_logic lab=BK5}
+C {devices/lab_pin.sym} 540 4680 0 1 {name=l188 sig_type=std_logic lab=BANK5}
+C {devices/lab_pin.sym} 580 4710 0 0 {name=l189 sig_type=std_logic lab=RB}
+C {devices/lab_pin.sym} 580 4680 0 0 {name=l190 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 4680 0 0 {name=Mtp5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 4650 0 0 {name=l191 sig_type=std_logic lab=RT}
+C {devices/lab_pin.sym} 1100 4680 0 1 {name=l192 sig_type=std_logic lab=BANK5}
+C {devices/lab_pin.sym} 1140 4710 0 0 {name=l193 sig_type=std_logic lab=BK5}
+C {devices/lab_pin.sym} 1140 4680 0 0 {name=l194 sig_type=std_logic lab=VDD}

@@ -5,8 +5,10 @@
 .include ../../build/spice/gate_booster.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .options method=gear reltol=1e-4
-.param code=8 vd=1m cm=0.5
-.param b3={floor(code/8)} b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+* bank word of the reservoir, bits of 2, 4, 9, 15, 31 and 49 units (trim code 8: 001010)
+.param word=10 vd=1m cm=0.5
+.param b5={floor(word/32)} b4={floor(word/16)-2*floor(word/32)} b3={floor(word/8)-2*floor(word/16)}
+.param b2={floor(word/4)-2*floor(word/8)} b1={floor(word/2)-2*floor(word/4)} b0={word-2*floor(word/2)}
 
 * SUPPLIES
 vdd vdds 0 {vdd}
@@ -27,10 +29,14 @@ vph4 ph4i 0 pwl(0 0 320n 0 320.1n {vdd} 380n {vdd} 380.1n 0 720n 0 720.1n {vdd} 
 xbamp amp ampi vdd 0 sg13g2_buf_2
 xbph3 ph3 ph3i vdd 0 sg13g2_buf_2
 xbph4 ph4 ph4i vdd 0 sg13g2_buf_2
+vt5 t5i 0 {b5*vdd}
+vt4 t4i 0 {b4*vdd}
 vt3 t3i 0 {b3*vdd}
 vt2 t2i 0 {b2*vdd}
 vt1 t1i 0 {b1*vdd}
 vt0 t0i 0 {b0*vdd}
+xbt5 t5 t5i vdd 0 sg13g2_buf_2
+xbt4 t4 t4i vdd 0 sg13g2_buf_2
 xbt3 t3 t3i vdd 0 sg13g2_buf_2
 xbt2 t2 t2i vdd 0 sg13g2_buf_2
 xbt1 t1 t1i vdd 0 sg13g2_buf_2
@@ -38,7 +44,7 @@ xbt0 t0 t0i vdd 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST
 vmeas vdd vddf 0
-xdut vddf 0 inp inn amp t3 t2 t1 t0 outp outn fida
+xdut vddf 0 inp inn amp t5 t4 t3 t2 t1 t0 outp outn fida
 
 * LOAD: ph3 reset and ph4 switches onto Cres1 + Cres2 (176 units) per side
 xg3 vdd 0 vcm ph3 g3 gate_booster

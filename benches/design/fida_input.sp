@@ -23,7 +23,7 @@ vt tii 0 0
 xbt t tii vdd 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST, outputs floating on the ph3 and ph4 switch junctions
-xdut vdd 0 inp inn amp t t t t outp outn fida
+xdut vdd 0 inp inn amp t t t t t t outp outn fida
 cop outp 0 20f
 con outn 0 20f
 
