@@ -72,50 +72,61 @@ set spines(gate_booster) [pump_cell gate_booster {
 # The capacitor nets run far in the top level, so its tracks and spines are spread further.
 set lay::pitch 1.2
 set lay::spacing 2.0
-lay::begin fir_network
 
-# BOOTSTRAP AND BOOSTER CELLS
-# Each cell's ports come down on its Metal3 spines into the channel below the cell. The first
-# entry of instances names the ports, the others the nets that each copy joins.
-proc place_cells {cell x y channel instances} {
+# Each cell's ports come down on its Metal3 spines into the channel below the cell, or with
+# flip set the cell is turned upside down and they go up into the channel above it. The
+# first entry of instances names the ports, the others the nets that each copy joins.
+# Returns the left edge of each copy.
+proc place_cells {cell x y channel instances {flip 0}} {
     global spines
     lassign [lay::cellbox $cell] llx lly urx ury
+    set lefts {}
     foreach nets [lrange $instances 1 end] {
         set x [expr {$x - $llx}]
-        lay::place $cell $x $y
+        if {$flip} {
+            set y0 [lay::snap [expr {$y + $ury}]]
+            box [lay::snap $x]um ${y0}um [lay::snap $x]um ${y0}um
+            getcell $cell v child 0 0 parent [lay::snap $x]um ${y0}um
+            set edge [expr {$y + $ury - $lly}]
+        } else {
+            lay::place $cell $x $y
+            set edge $y
+        }
+        lappend lefts $x
         foreach port [lindex $instances 0] net $nets {
             lassign [dict get $spines($cell) $port] spine
-            lay::terminal $net $channel [expr {$x + $spine}] $y m3
+            lay::terminal $net $channel [expr {$x + $spine}] $edge m3
         }
         set x [expr {$x + $urx + 2.0}]
     }
-    return [expr {$y + $ury - $lly}]
+    return $lefts
 }
 
-set y [lay::channel boost 0 12]
-set y [place_cells gate_booster 0 [expr {$y + 0.3}] boost {
-    {VDD VSS VCM ON GATE}
-    {VDD VSS VCM PH1 G1}
-    {VDD VSS VCM PH2 G2}
-    {VDD VSS VCM PH3 G3}
-    {VDD VSS VCM PH4 G4}
-}]
-set y [lay::channel boot [expr {$y + 0.6}] 12]
-set y [place_cells bootstrap_switch 0 [expr {$y + 0.3}] boot {
-    {VDD VSS IN ON GATE}
-    {VDD VSS R1P PH5 G5R1P}
-    {VDD VSS DP PH5 G5DP}
-    {VDD VSS DN PH5 G5DN}
-    {VDD VSS R1N PH5 G5R1N}
-}]
+# x at which a one-device row starts, so that the device's gate strap lies at gatex
+proc row_start {entry gatex} {
+    lassign $entry model width length fingers
+    set cell [lay::device $model w $width l $length nf $fingers]
+    lassign [lay::fingers $cell $length $fingers] pitch first bottom pad bbox
+    return [expr {$gatex - ([lindex $pad 0] - [lindex $bbox 0])}]
+}
 
-# SWITCHES
-# The P half mirrors the N half here; the routing channels above do not mirror.
+# name of a net of the TOPP half in its flipped copy
+proc mirrored {net} {
+    set pairs {R1P R1N R1N R1P R2P R2N R2N R2P DP DN DN DP TOPP TOPN TOPN TOPP FIDAP FIDAN FIDAN FIDAP}
+    if {[dict exists $pairs $net]} {
+        return [dict get $pairs $net]
+    }
+    return $net
+}
+
+# HALF OF THE SWITCHES
+# The TOPP half is drawn once and placed twice, the second copy flipped about the middle of
+# the capacitor array, so that every line couples to the N nets exactly as its image does to
+# the P nets. Each ph5 switch sits under the gate spine of its own bootstrap circuit.
+lay::begin fir_half
+
+# Every switch is 1/0.13 um, as in the schematic, whose notes give the reasons.
 set switches {
-    {sg13_lv_nmos 1 0.13 1 R1P G5R1P TOPP}
-    {sg13_lv_nmos 1 0.13 1 R1N VSS TOPP}
-    {sg13_lv_nmos 1 0.13 1 DP VSS TOPP}
-    {sg13_lv_nmos 1 0.13 1 DN G5DN TOPP}
     {sg13_lv_nmos 1 0.13 1 DP G1 VCM}
     {sg13_lv_nmos 1 0.13 1 DP G2 R2P}
     {sg13_lv_nmos 1 0.13 1 R1P G3 VCM}
@@ -123,21 +134,117 @@ set switches {
     {sg13_lv_nmos 1 0.13 1 FIDAP G3 VCM}
     {sg13_lv_nmos 1 0.13 1 FIDAP G4 R1P}
     {sg13_lv_nmos 1 0.13 1 FIDAP G4 R2P}
-    {sg13_lv_nmos 1 0.13 1 FIDAN G4 R2N}
-    {sg13_lv_nmos 1 0.13 1 FIDAN G4 R1N}
-    {sg13_lv_nmos 1 0.13 1 FIDAN G3 VCM}
-    {sg13_lv_nmos 1 0.13 1 R2N G3 VCM}
-    {sg13_lv_nmos 1 0.13 1 R1N G3 VCM}
-    {sg13_lv_nmos 1 0.13 1 DN G2 R2N}
-    {sg13_lv_nmos 1 0.13 1 DN G1 VCM}
-    {sg13_lv_nmos 1 0.13 1 DP G5DP TOPN}
-    {sg13_lv_nmos 1 0.13 1 DN VSS TOPN}
-    {sg13_lv_nmos 1 0.13 1 R1P VSS TOPN}
-    {sg13_lv_nmos 1 0.13 1 R1N G5R1N TOPN}
+    {sg13_lv_nmos 1 0.13 1 R1N VSS TOPP}
+    {sg13_lv_nmos 1 0.13 1 DP VSS TOPP}
 }
-set y [lay::channel sd_switch [expr {$y + 0.6}] 14]
-lay::mosrow 0 $y VSS g_switch sd_switch $switches 1.0
-set y [lay::channel g_switch [expr {$y + [lay::rowheight $switches] + 0.3}] 10]
+
+# ph5 bootstrap circuits and their switches
+set sampled {
+    {{VDD VSS R1P PH5 G5R1P} {sg13_lv_nmos 1 0.13 1 R1P G5R1P TOPP}}
+    {{VDD VSS DN PH5 G5DN} {sg13_lv_nmos 1 0.13 1 DN G5DN TOPP}}
+}
+set capacitors {R1P R1N R2P R2N DP DN}
+
+# switch rows under the bootstrap cells
+set y [lay::channel sd 0 10]
+set rowy [expr {$y + 0.6}]
+set height [lay::rowheight [lmap pair $sampled {lindex $pair 1}]]
+set height [expr {max($height, [lay::rowheight $switches])}]
+set y [lay::channel gates [expr {$rowy + $height + 0.3}] 12]
+set celly [expr {$y + 0.3}]
+set lefts [place_cells bootstrap_switch 0 $celly gates \
+    [concat {{VDD VSS IN ON GATE}} [lmap pair $sampled {lindex $pair 0}]]]
+set gate [lindex [dict get $spines(bootstrap_switch) GATE] 0]
+foreach pair $sampled left $lefts {
+    set entry [lindex $pair 1]
+    lay::mosrow [row_start $entry [expr {$left + $gate}]] $rowy VSS gates sd [list $entry]
+}
+lay::mosrow 0 $rowy VSS gates sd $switches 1.0
+
+# Every capacitor net that the half touches leaves upwards to the array.
+lassign [lay::cellbox bootstrap_switch] llx lly urx ury
+set y [lay::channel exit [expr {$celly + $ury - $lly + 0.6}] 7]
+set used [lsort -unique [lmap terminal $lay::terminals {lindex $terminal 0}]]
+set x [expr {[lindex [lay::cellbox_now] 2] + 1.0}]
+set exits {}
+foreach net $capacitors {
+    if {$net in $used} {
+        lay::terminal $net exit $x $y m3
+        lappend exits $net
+        set x [expr {$x + 1.0}]
+    }
+}
+
+# The router lays spines in the order in which nets first appear, so the terminals are
+# sorted to put the capacitor nets, top plate, FIDA output and quiet nets on the far side
+# and the switching lines next to the middle.
+set order [concat $exits {TOPP FIDAP VCM VDD VSS PH5 G1 G2 G3 G4}]
+proc spine_rank {a b} {
+    global order
+    expr {[lsearch -exact $order [lindex $a 0]] - [lsearch -exact $order [lindex $b 0]]}
+}
+set lay::terminals [lsort -command spine_rank $lay::terminals]
+set halfports {TOPP FIDAP VCM VDD VSS PH5 G1 G2 G3 G4}
+set spinex [expr {max([lindex [lay::cellbox_now] 2] + 3.0, $x + 1.0)}]
+set halfspines [lay::route $spinex $halfports 0]
+
+# A ph5 gate line meets its switch in one via stack, whose Metal4 alone is under the
+# minimum area.
+foreach pair $sampled left $lefts {
+    set net [lindex $pair 1 5]
+    lay::hwire m4 [expr {$left + $gate - 0.3}] [expr {$left + $gate + 0.3}] [lay::track gates $net] 0.26
+}
+
+# TOP LEVEL
+lay::begin fir_network
+
+set ax 4.0
+set pitch 4.1
+set middle [expr {$ax + 12.5 * $pitch}]
+
+# GATE BOOSTERS
+# The boosters stand upside down, so that their ports reach the shared channel without
+# spines.
+lassign [lay::cellbox gate_booster] llx lly urx ury
+set x [expr {$middle - 2.0 * ($urx - $llx + 2.0) + 1.0}]
+place_cells gate_booster $x 0 shared {
+    {VDD VSS VCM ON GATE}
+    {VDD VSS VCM PH1 G1}
+    {VDD VSS VCM PH2 G2}
+    {VDD VSS VCM PH3 G3}
+    {VDD VSS VCM PH4 G4}
+} 1
+set ceiling [expr {$ury - $lly}]
+set y [lay::channel shared [expr {$ceiling + 0.6}] 13]
+
+# SWITCH HALVES
+lassign [lay::cellbox fir_half] hllx hlly hurx hury
+set hx [expr {$middle - 1.5 - $hurx}]
+set hy [expr {$y + 1.0}]
+set image [lay::snap [expr {2 * $middle - $hx}]]
+lay::place fir_half $hx $hy
+box ${image}um [lay::snap $hy]um ${image}um [lay::snap $hy]um
+getcell fir_half h child 0 0 parent ${image}um [lay::snap $hy]um
+set halftop [expr {$hy + $hury}]
+
+# Capacitor nets go up to the array, switching and supply lines down to the shared channel.
+set pins {}
+foreach side {1 -1} {
+    set origin [expr {$side > 0 ? $hx : $image}]
+    dict for {net spine} $halfspines {
+        lassign $spine sx low high
+        set x [expr {$origin + $side * $sx}]
+        set name [expr {$side > 0 ? $net : [mirrored $net]}]
+        if {$net in $exits} {
+            lay::terminal $name caps $x [expr {$hy + $high}] m3
+        } elseif {$net in {TOPP FIDAP}} {
+            lay::rect m3 [expr {$x - 0.1}] $hy [expr {$x + 0.1}] [expr {$hy + 0.6}]
+            lappend pins $name $x
+        } else {
+            lay::terminal $name shared $x $hy m3
+        }
+    }
+}
 
 # RESIDUE AND DELAY CAPACITOR ARRAY
 # Every unit is the CDAC unit. Columns of one net share a TopMetal1 strip, and the P columns
@@ -151,12 +258,10 @@ set columns $half
 for {set column 12} {$column < 24} {incr column} {
     lappend columns [dict get $partner [lindex $half [expr {23 - $column}]]]
 }
-set units {14 14 15 15 15 15 14 14 14 14 14 14 14 14 14 14 14 14 15 15 15 15 14 14}
-set slots 15
-set pitch 4.1
+set units {15 15 16 16 16 16 15 15 15 15 14 14 14 14 15 15 15 15 16 16 16 16 15 15}
+set slots 16
 
-set y [lay::channel caps [expr {$y + 0.6}] 8]
-set ax 4.0
+set y [lay::channel caps [expr {$halftop + 0.6}] 8]
 set ay [expr {$y + 1.0 + 4.02 + 0.5}]
 set last [expr {($slots + 1) * $pitch}]
 set unit [lay::device cap_cmim w 2 l 2]
@@ -207,12 +312,43 @@ for {set column 0} {$column < 24} {incr column} {
 }
 
 # WIRING AND PORTS
-set ports {VDD VSS VCM TOPP TOPN PH1 PH2 PH3 PH4 PH5 FIDAP FIDAN}
-set routed [lay::route [expr {[lindex [lay::cellbox_now] 2] + 3.0}] $ports]
+set routed [lay::route [expr {[lindex [lay::cellbox_now] 2] + 3.0}] {VDD VSS VCM}]
+
+# Each switching line of the shared channel is drawn out to the mirror image of its span.
+set spans [dict create]
+foreach terminal $lay::terminals {
+    lassign $terminal net channel x
+    if {$channel eq "shared"} {
+        dict lappend spans $net $x
+    }
+}
+foreach net {PH5 G1 G2 G3 G4} {
+    set xs [dict get $spans $net]
+    set low [expr {2 * $middle - [tcl::mathfunc::max {*}$xs] - 0.15}]
+    set high [expr {2 * $middle - [tcl::mathfunc::min {*}$xs] + 0.15}]
+    lay::hwire m4 $low $high [lay::track shared $net] 0.26
+}
+
+# The PH1 to PH4 pins sit on the boosters' inputs, whose Metal4 is again one via stack.
+foreach port {PH1 PH2 PH3 PH4} {
+    set x [lindex [dict get $spans $port] 0]
+    lay::hwire m4 [expr {$x - 0.3}] [expr {$x + 0.3}] [lay::track shared $port] 0.26
+    dict set pins $port $x
+}
+
+# port pins
 set number 1
-foreach port $ports {
-    lassign [dict get $routed $port] spine low
-    lay::pin $port m3 $spine [expr {$low + 0.1}] $number
+foreach port {VDD VSS VCM TOPP TOPN PH1 PH2 PH3 PH4 PH5 FIDAP FIDAN} {
+    if {$port eq "PH5"} {
+        lay::pin $port m4 $middle [lay::track shared PH5] $number
+    } elseif {$port in {PH1 PH2 PH3 PH4}} {
+        lay::pin $port m3 [dict get $pins $port] [expr {$ceiling + 0.3}] $number
+    } elseif {[dict exists $pins $port]} {
+        lay::pin $port m3 [dict get $pins $port] [expr {$hy + 0.3}] $number
+    } else {
+        lassign [dict get $routed $port] spine low
+        lay::pin $port m3 $spine [expr {$low + 0.1}] $number
+    }
     incr number
 }
 

@@ -69,6 +69,21 @@ def harmonics(inputs, outputs, amplitude: float) -> tuple:
     return tuple(20 * math.log10(max(spectrum[k], floor) / spectrum[1]) for k in (2, 3))
 
 
+def zero_input_value(inputs, values) -> float:
+    """Value at the one input that is exactly zero."""
+    x = np.asarray(inputs, dtype=float)
+    y = np.asarray(values, dtype=float)
+    if x.shape != y.shape or x.ndim != 1:
+        raise ValueError("inputs and values differ in shape")
+    zeros = np.flatnonzero(np.abs(x) < 1e-12)
+    if zeros.size != 1:
+        raise ValueError(f"{zeros.size} zero inputs among {x.size}")
+    value = float(y[zeros[0]])
+    if not math.isfinite(value):
+        raise ValueError("non-finite value at zero input")
+    return value
+
+
 def cubic_error(inputs, outputs) -> float:
     """Largest distance of the fitted cubic term from its own best line, over the inputs."""
     x = np.asarray(inputs, dtype=float)
@@ -148,6 +163,9 @@ def main() -> int:
         stage_hd3 = {stage: harmonics(levels, static["stages"][stage], amplitude)[1]
                      for stage in ("shared",)}
         cubic_uv = cubic_error(levels, output_lsb * lsb_v) * 1e6
+        # The zero-input conversion follows one a step lower, so the small memory term of the
+        # FIR network is in this offset too. Its sense is the quantizer's, TOPN - TOPP.
+        ph5_offset_v = zero_input_value(levels, static["stages"]["shared"])
         gain = np.polynomial.polynomial.polyfit(levels, output_lsb, 1)
     except (sim.SimulationError, ValueError, RuntimeError) as error:
         print(f"transfer bench failed: {error}", file=sys.stderr)
@@ -164,6 +182,7 @@ def main() -> int:
     print(f"lsb_mv = {lsb_v * 1e3:.5f}")
     print(f"code_gain_per_v = {gain[1]:.3f}")
     print(f"code_offset_lsb = {gain[0]:.3f}")
+    print(f"ph5_offset_mv = {ph5_offset_v * 1e3:.3f}")
     print(f"residue_max_lsb = {np.max(np.abs(residues)):.3f}")
     print(f"cubic_uv = {cubic_uv:.2f}")
     print(f"hd2_dbc = {hd2:.1f}")

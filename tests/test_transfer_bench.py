@@ -80,3 +80,25 @@ def test_staircase_starts_with_a_warm_up_one_step_below():
         bench.staircase(1, 0.9)
     with pytest.raises(ValueError):
         bench.staircase(17, 1.5)
+
+
+def test_zero_input_value_picks_the_zero_conversion():
+    levels = bench.staircase(17, 0.9)[1:]
+    values = 1e-3 * levels + 2.5e-4
+    values[8] = -4.2e-3
+    assert bench.zero_input_value(levels, values) == pytest.approx(-4.2e-3, abs=1e-15)
+    assert bench.zero_input_value(levels[::-1], values[::-1]) == pytest.approx(-4.2e-3, abs=1e-15)
+    assert bench.zero_input_value(-levels, values) == pytest.approx(-4.2e-3, abs=1e-15)
+
+
+def test_zero_input_value_rejects_bad_input():
+    levels = bench.staircase(17, 0.9)[1:]
+    values = np.full(levels.size, 1e-3)
+    with pytest.raises(ValueError):
+        bench.zero_input_value(bench.staircase(16, 0.9)[1:], np.zeros(16))
+    with pytest.raises(ValueError):
+        bench.zero_input_value(levels, values[:-1])
+    with pytest.raises(ValueError):
+        bench.zero_input_value(levels, np.where(np.abs(levels) < 1e-12, np.nan, values))
+    with pytest.raises(ValueError):
+        bench.zero_input_value(np.append(levels, 0.0), np.append(values, 0.0))

@@ -17,25 +17,25 @@ C {devices/ipin.sym} -400 -420 0 0 {name=p10 lab=PH5}
 C {devices/iopin.sym} -400 -400 0 0 {name=p11 lab=FIDAP}
 C {devices/iopin.sym} -400 -380 0 0 {name=p12 lab=FIDAN}
 T {FIR CAPACITORS, CDAC UNIT (2 X 2 UM, 6.32 FF)} 0 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C1P[55:0] model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C1P[57:0] model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l1 sig_type=std_logic lab=R1P}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l2 sig_type=std_logic lab=VSS}
-T {Cres1, 56 units a side; every unit is its own instance so the ratio to the CDAC holds with perimeter and mismatch. The drawn array adds about 160 fF of wiring to every Cres1, Cres2 and Cd node, so 56 and 58 units stand for the 87 and 89 of the plan} 40 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 560 260 0 0 {name=C1N[55:0] model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+T {Cres1, 58 units a side; every unit is its own instance so the ratio to the CDAC holds with perimeter and mismatch. The drawn array adds 107 to 132 fF of wiring to every Cres1, Cres2 and Cd node, so 58 and 62 units stand for the 87 and 89 of the plan} 40 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 560 260 0 0 {name=C1N[57:0] model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 230 0 0 {name=l3 sig_type=std_logic lab=R1N}
 C {devices/lab_pin.sym} 560 290 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1120 260 0 0 {name=CDP[57:0] model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 260 0 0 {name=CDP[61:0] model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 230 0 0 {name=l5 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 1120 290 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {Cd, 58 units a side} 1160 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 260 0 0 {name=CDN[57:0] model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+T {Cd, 62 units a side} 1160 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 260 0 0 {name=CDN[61:0] model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 230 0 0 {name=l7 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 1680 290 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C2P[57:0] model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C2P[61:0] model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 490 0 0 {name=l9 sig_type=std_logic lab=R2P}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {Cres2, 58 units a side} 40 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 560 520 0 0 {name=C2N[57:0] model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+T {Cres2, 62 units a side} 40 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 560 520 0 0 {name=C2N[61:0] model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 490 0 0 {name=l11 sig_type=std_logic lab=R2N}
 C {devices/lab_pin.sym} 560 550 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {PH5 ONTO THE TOP PLATES} 0 780 0 0 0.15 0.15 {}
