@@ -21,8 +21,9 @@ SETTINGS = {
     "coefficients": {"own": {}, "half": {"NSADC_TOLERANCE_SCALE": "0.5"}},
     "fida": {"own": {}, "half": {"NSADC_TOLERANCE_SCALE": "0.5"}},
     "transfer": {"own": {}, "half": {"NSADC_TOLERANCE_SCALE": "0.5"}, "tight": {"NSADC_TOLERANCE_SCALE": "0.3"}},
-    "convert": {"own": {}, "reference": {"NSADC_CONVERT_OPTIONS": "reference",
-                                                "NSADC_TOLERANCE_SCALE": "0.1"}},
+    # the trim search keeps its own options, which its benches' pairs hold, so the codes
+    # compare the converter's options alone
+    "convert": {"own": {}, "reference": {"NSADC_CONVERT_OPTIONS": "reference"}},
 }
 
 # figure: (allowed move, what the allowance is)
@@ -35,8 +36,12 @@ ALLOWED = {
     "k": (0.00045, "relative: as STF"),
     "lsb_mv": (0.00045, "relative: as STF"),
     "cubic_uv": (15.0, "the 15 uV that the distortion budget allows"),
+    "ph5_offset_mv": (0.05, "a tenth of the 0.5 mV of ph5_offset"),
     "residue_max_lsb": (0.1, "a tenth of the 1 LSB of convert_corners"),
     "track_error_lsb": (0.1, "a tenth of the 1 LSB of convert_typical"),
+    "loop_error_lsb": (0.02, "a tenth of the 0.2 LSB of loop_equation"),
+    "reset_clear_mv": (0.1, "a tenth of the 1 mV to which reset must clear the FIR and top plates"),
+    "power_uw": (16.0, "a tenth of the 160 uW of power"),
 }
 RELATIVE = {"stf", "k", "lsb_mv"}
 SERIES = {"codes": 0, "residues_lsb": 0.1}   # series figure: largest move allowed per conversion

@@ -1,17 +1,22 @@
-"""Whole converter on transistors: supply ramp, reset and a slow input ramp."""
+"""Whole converter: analog core on transistors, controller as Icarus logic with its boundary cells on transistors."""
 import os
+import re
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-from nsadc import coefficients_bench, convert, sim, timing
+from nsadc import coefficients_bench, convert, cosim, sim, timing
 
 CONVERSIONS = 10
 RAMP_NS = 100.0
 RESET_RELEASE_NS = 191.0          # just after a falling CLK edge
-FIRST_CONVERSION_NS = 200.0       # first rising CLK edge after release
+FIRST_CONVERSION_NS = 200.0       # first rising CLK edge after release: the clearing pass
 PERIOD_NS = timing.SLOTS * timing.CLK_NS
-STOP_NS = FIRST_CONVERSION_NS + CONVERSIONS * PERIOD_NS
+COUNTED_START_NS = FIRST_CONVERSION_NS + timing.CLEARING_CONVERSIONS * PERIOD_NS
+STOP_NS = COUNTED_START_NS + CONVERSIONS * PERIOD_NS
 
 # input ramp near full scale; the extreme corners run the other polarity, so that
 # every half of every CDAC bit moves in some run
@@ -31,18 +36,43 @@ SAMPLED_SLOT = timing.PHASES["pht"][1]       # the top charge freezes as the top
 VX_SLOT = 3.75
 RESIDUE_SLOT = timing.RESIDUE_SLOT + 0.5
 CODE_SLOT = 19.5
+CLEAR_SLOT = timing.PHASES["ph5"][0] - 0.05  # 1 ns before the first counted ph5
+# The top plates hold their sampled charge from the opening of the top switch on, and the
+# input switches then move them with the input, so they are read 1 ns before it opens.
+TOP_CLEAR_SLOT = timing.PHASES["pht"][1] - 0.05
+TOP_NODES = ("topp", "topn")
 
 # SIMULATOR OPTIONS
-# The bench runs at the loosest set whose codes and residues match the reference set
-# (make convergence). NSADC_CONVERT_OPTIONS picks another set for that comparison.
+# At reltol 1e-3 (vntol 0.1 mV, abstol 1 nA) the deck stops with 'timestep too small' in the
+# first counted conversion at typ, so the bench runs at reltol 1e-4 and is held against a
+# run at half its reltol and vntol (make convergence). NSADC_CONVERT_OPTIONS picks the set.
 OPTION_SETS = {
-    "bench": "method=gear vntol=1e-4 abstol=1e-9 klu",
-    "reference": "method=gear reltol=1e-4 klu",
+    "bench": "method=gear reltol=1e-4 klu",
+    "reference": "method=gear reltol=5e-5 vntol=5e-7 klu",
 }
 OPTIONS_VARIABLE = "NSADC_CONVERT_OPTIONS"
+# ngspice drops trtol to 1 for any XSPICE device, which would tighten the truncation error of
+# the whole analog core sevenfold; the bridges need no such care, so trtol stays at its default.
+TRTOL = 7
 
 # The bench's own time limit in signoff governs; this only ends a hung simulator.
 DECK_TIMEOUT_S = 5400
+
+# controller alone on transistors, for its share of the power at typ
+POWER_CORNERS = ("typ",)
+# One conversion after the clearing pass: the deck stopped with 'timestep too small' 19 ns
+# before the end of a second one at these options.
+CONTROLLER_CONVERSIONS = 1
+CONTROLLER_OPTIONS = "method=gear vntol=1e-4 abstol=1e-9 klu"
+CONTROLLER_LOAD_FF = 20.0         # a block input and its share of the routing, on every output
+
+# FIR and top-plate nodes held to VCM before the first counted ph5, by the name printed
+CLEARED_NODES = {"topp": "x1.xcore.topp", "topn": "x1.xcore.topn",
+                 "cres1p": "x1.xcore.xfir.r1p", "cres1n": "x1.xcore.xfir.r1n",
+                 "cres2p": "x1.xcore.xfir.r2p", "cres2n": "x1.xcore.xfir.r2n",
+                 "cdp": "x1.xcore.xfir.dp", "cdn": "x1.xcore.xfir.dn"}
+CLEARED_PAIRS = {"top": ("topp", "topn"), "cres1": ("cres1p", "cres1n"), "cres2": ("cres2p", "cres2n"),
+                 "cd": ("cdp", "cdn")}
 
 
 def options() -> str:
@@ -52,8 +82,10 @@ def options() -> str:
     return ".options " + OPTION_SETS[name]
 
 
-PROBES = ["v(inp)", "v(inn)", "v(x1.xcore.topp)", "v(x1.xcore.topn)", "v(vdd)", "v(vref)", "v(vcm)",
-          "i(vvdd)", "i(vvref)", "i(vvcm)"] + [f"v(dout{bit})" for bit in range(10, -1, -1)]
+PROBES = (["v(inp)", "v(inn)", "v(vdd)", "v(vref)", "v(vcm)", "v(x1.cmpclk)", "v(x1.ph5)",
+           "i(vvdd)", "i(vvref)", "i(vvcm)", "i(v.x1.xctl.vboundary)"]
+          + [f"v({node})" for node in CLEARED_NODES.values()]
+          + [f"v(dout{bit})" for bit in range(10, -1, -1)])
 
 
 def input_ramp(corner: str):
@@ -62,16 +94,22 @@ def input_ramp(corner: str):
     return tuple(FULL_SCALE_V * value for value in RAMP_FS[corner])
 
 
-def deck(corner: dict, code: int) -> str:
-    vdd, vref = corner["vdd"], corner["vref"]
-    start, end = input_ramp(corner["name"])
-    trim = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
-    dout = " ".join(f"dout{bit}" for bit in range(10, -1, -1))
-    lines = [
-        "* whole converter: supply ramp, reset, slow input ramp",
-        sim.preamble().rstrip(),
-        f".include {sim.ROOT}/spice/nsadc.spice",
-        "",
+def cosim_top(top_level: str) -> str:
+    """The top level of spice/nsadc.spice with the controller taken from the co-simulation."""
+    match = re.search(r"^\.subckt nsadc .*?^\.ends nsadc\s*$", top_level, re.M | re.S)
+    if not match:
+        raise sim.SimulationError("no subcircuit nsadc in the top level")
+    text = match.group(0)
+    controller = re.compile(rf"^(xctl .*?){cosim.gates.MODULE}\s*$", re.M | re.S)
+    if len(controller.findall(text)) != 1:
+        raise sim.SimulationError("the top level has no single controller instance xctl")
+    text = controller.sub(lambda found: found.group(1) + cosim.SUBCKT, text)
+    text = re.sub(r"^\.subckt nsadc ", ".subckt nsadc_cosim ", text, flags=re.M)
+    return re.sub(r"^\.ends nsadc\s*$", ".ends nsadc_cosim", text, flags=re.M) + "\n"
+
+
+def sources(vdd: float, vref: float) -> list:
+    return [
         "* SUPPLIES",
         f"vvdd vdd_src 0 pwl(0 0 {RAMP_NS}n {vdd})",
         f"rvdd vdd_src vdd {R_SUPPLY}",
@@ -80,12 +118,31 @@ def deck(corner: dict, code: int) -> str:
         f"vvcm vcm_src 0 pwl(0 0 {RAMP_NS}n {VCM})",
         f"rvcm vcm_src vcm {R_REFERENCE}",
         "",
-        "* CLOCK, RESET AND TRIM",
+        "* CLOCK AND RESET",
         f"vclk clk_src 0 pulse(0 {vdd} 0 0.1n 0.1n {timing.CLK_NS / 2 - 0.1}n {timing.CLK_NS}n)",
         f"rclk clk_src clk {R_CLOCK}",
         f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.1}n {vdd})",
         f"rrst rst_src rst_n {R_STATIC}",
     ]
+
+
+def deck(corner: dict, code: int, controller: str, top_level: str) -> str:
+    vdd, vref = corner["vdd"], corner["vref"]
+    start, end = input_ramp(corner["name"])
+    trim = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+    dout = " ".join(f"dout{bit}" for bit in range(10, -1, -1))
+    lines = [
+        "* whole converter with the controller as event-driven logic",
+        sim.preamble().rstrip(),
+        f".include {sim.ROOT}/spice/nsadc.spice",
+        "",
+        "* CONTROLLER IN ICARUS",
+        controller.rstrip(),
+        "",
+        "* TOP LEVEL WITH THAT CONTROLLER",
+        cosim_top(top_level).rstrip(),
+        "",
+    ] + sources(vdd, vref) + ["", "* TRIM"]
     for index, bit in enumerate(trim):
         name = f"trim{3 - index}"
         lines += [f"v{name} {name}_src 0 pwl(0 0 {RAMP_NS}n {bit * vdd})",
@@ -99,7 +156,7 @@ def deck(corner: dict, code: int) -> str:
         f"rinn inn_src inn {R_INPUT}",
         "",
         "* CONVERTER",
-        f"x1 vdd 0 vref vcm inp inn clk rst_n trim3 trim2 trim1 trim0 {dout} dvalid nsadc",
+        f"x1 vdd 0 vref vcm inp inn clk rst_n trim3 trim2 trim1 trim0 {dout} dvalid nsadc_cosim",
         "cdvalid dvalid 0 10f",
     ]
     lines += [f"cdout{bit} dout{bit} 0 10f" for bit in range(10, -1, -1)]
@@ -109,11 +166,72 @@ def deck(corner: dict, code: int) -> str:
         ".save " + " ".join(PROBES),
         f".tran 1n {STOP_NS}n uic",
         ".control",
+        f"set xtrtol={TRTOL}",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata convert.dat " + " ".join(PROBES),
-        "rusage totaltime",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def decision_windows(conversions: int, start_ns: float) -> tuple:
+    """Windows in which a stand-in comparator holds CMPP or CMPN high, from 1 ns into each
+    strobe until 5 ns past the falling CLK edge on which the controller takes the decision.
+
+    The decisions alternate and the pattern shifts by one every conversion, so every SAR bit
+    and both DAC controls of each bit toggle."""
+    high_p, high_n = [], []
+    for conversion in range(conversions):
+        for index in range(timing.DECISIONS):
+            begin = start_ns + conversion * PERIOD_NS + (timing.FIRST_DECISION_SLOT + index) * timing.CLK_NS
+            window = (begin + 1.0, begin + timing.CLK_NS / 2 + 5.0)
+            (high_p if (index + conversion) % 2 == 0 else high_n).append(window)
+    return high_p, high_n
+
+
+def controller_deck(corner: dict, controller: str) -> str:
+    """The controller alone on transistors over whole conversions after reset and its
+    clearing pass, with its logic and its boundary cells on separate supplies."""
+    vdd = corner["vdd"]
+    conversions = timing.CLEARING_CONVERSIONS + CONTROLLER_CONVERSIONS
+    stop = FIRST_CONVERSION_NS + conversions * PERIOD_NS
+    high_p, high_n = decision_windows(conversions, FIRST_CONVERSION_NS)
+    outputs = ["pht", "sample", "drive", "ph1", "ph2", "ph3", "ph4", "ph5", "cmpclk"]
+    outputs += [f"pos{bit}" for bit in range(10, -1, -1)] + [f"neg{bit}" for bit in range(10, -1, -1)]
+    outputs += [f"dout{bit}" for bit in range(10, -1, -1)] + ["dvalid"]
+    lines = [
+        "* controller alone on transistors: logic supply over whole conversions",
+        sim.preamble().rstrip(),
+        controller.rstrip(),
+        "",
+    ] + sources(vdd, corner["vref"]) + [
+        "",
+        "* COMPARATOR OUTPUTS",
+        f"vcmpp cmpp_src 0 {sim.pulse_train(high_p, vdd)}",
+        f"rcmpp cmpp_src cmpp {R_CLOCK}",
+        f"vcmpn cmpn_src 0 {sim.pulse_train(high_n, vdd)}",
+        f"rcmpn cmpn_src cmpn {R_CLOCK}",
+        "",
+        "* CONTROLLER",
+        "vlogic vdd vdd_logic 0",
+        f"xctl vdd_logic vdd 0 clk rst_n cmpp cmpn {' '.join(outputs)} {cosim.SPLIT_SUPPLY_SUBCKT}",
+    ]
+    lines += [f"c{name} {name} 0 {CONTROLLER_LOAD_FF:g}f" for name in outputs]
+    lines += [
+        "",
+        f".options {CONTROLLER_OPTIONS}",
+        ".save v(vdd_logic) i(vlogic) v(dvalid)",
+        f".tran 1n {stop}n uic",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata controller.dat v(vdd_logic) i(vlogic) v(dvalid)",
+        "rusage all",
         ".endc",
         ".end",
     ]
@@ -137,8 +255,8 @@ def at(time, values, instants_ns):
     return np.interp(instants, time, values)
 
 
-def instants(slot: float):
-    return [FIRST_CONVERSION_NS + n * PERIOD_NS + slot * timing.CLK_NS for n in range(CONVERSIONS)]
+def instants(slot: float, conversions: int = CONVERSIONS, start_ns: float = COUNTED_START_NS):
+    return [start_ns + n * PERIOD_NS + slot * timing.CLK_NS for n in range(conversions)]
 
 
 def column(columns, name):
@@ -147,20 +265,70 @@ def column(columns, name):
     return columns[name]
 
 
+def rising_edges(time, values, threshold: float):
+    """Instants (s) at which VALUES rises through THRESHOLD, interpolated."""
+    values = np.asarray(values, dtype=float)
+    above = values > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def strobe_common_mode(time, topp, topn, cmpclk, vdd: float, start_ns: float, stop_ns: float):
+    """Common mode of the top plates at each rising CMPCLK edge inside the counted conversions."""
+    edges = rising_edges(time, cmpclk, vdd / 2)
+    edges = edges[(edges >= start_ns * 1e-9) & (edges <= stop_ns * 1e-9)]
+    conversions = round((stop_ns - start_ns) / PERIOD_NS)
+    if edges.size != conversions * timing.DECISIONS:
+        raise sim.SimulationError(f"{edges.size} comparator strobes in {conversions} conversions, "
+                                  f"expected {timing.DECISIONS} each")
+    common = 0.5 * (np.interp(edges, time, topp) + np.interp(edges, time, topn))
+    return float(common.min()), float(common.max())
+
+
+def reset_clearing(values: dict, vcm: float) -> dict:
+    """Distance from VCM (V) of each cleared node, and the difference of each P/N pair."""
+    missing = set(CLEARED_NODES) - set(values)
+    if missing:
+        raise ValueError(f"no value for {', '.join(sorted(missing))}")
+    found = {name: values[name] - vcm for name in CLEARED_NODES}
+    for pair, (positive, negative) in CLEARED_PAIRS.items():
+        found[f"{pair}_diff"] = values[positive] - values[negative]
+    if not all(np.isfinite(value) for value in found.values()):
+        raise ValueError("a cleared node is not finite")
+    return found
+
+
 def measure(columns, time, vdd: float, stf: float, lsb: float, g_beta1: float, g_beta2_gamma: float) -> dict:
     vin = at(time, column(columns, "v(inp)") - column(columns, "v(inn)"), instants(SAMPLED_SLOT))
     # as the comparator sees it: TOPN above TOPP for INP above INN
-    top = column(columns, "v(x1.xcore.topn)") - column(columns, "v(x1.xcore.topp)")
+    topp, topn = column(columns, "v(x1.xcore.topp)"), column(columns, "v(x1.xcore.topn)")
+    top = topn - topp
     residues = at(time, top, instants(RESIDUE_SLOT))
     vx = at(time, top, instants(VX_SLOT))
     bits = [at(time, column(columns, f"v(dout{bit})"), instants(CODE_SLOT)) for bit in range(10, -1, -1)]
     codes = np.array([convert.decode([bit[n] for bit in bits], vdd) for n in range(CONVERSIONS)])
 
+    # the first counted ph5 must still be ahead
+    clear_ns = instants(CLEAR_SLOT, 1)[0]
+    if at(time, column(columns, "v(x1.ph5)"), [clear_ns])[0] > 0.2 * vdd:
+        raise sim.SimulationError(f"ph5 is already high at {clear_ns} ns")
+    top_ns = instants(TOP_CLEAR_SLOT, 1)[0]
+    cleared = {name: at(time, column(columns, f"v({node})") - column(columns, "v(vcm)"),
+                        [top_ns if name in TOP_NODES else clear_ns])[0]
+               for name, node in CLEARED_NODES.items()}
+    clearing = reset_clearing(cleared, 0.0)
+    cm_min, cm_max = strobe_common_mode(time, topp, topn, column(columns, "v(x1.cmpclk)"), vdd,
+                                        COUNTED_START_NS, STOP_NS)
+
     settled = slice(convert.STARTUP, CONVERSIONS)
-    first = FIRST_CONVERSION_NS + convert.STARTUP * PERIOD_NS
+    first = COUNTED_START_NS + convert.STARTUP * PERIOD_NS
     window = (time >= first * 1e-9) & (time <= STOP_NS * 1e-9)
-    supplies = [(column(columns, f"v({name})")[window], -column(columns, f"i(v{name})")[window])
-                for name in ("vdd", "vref", "vcm")]
+    supplies = {name: (column(columns, f"v({name})")[window], -column(columns, f"i(v{name})")[window])
+                for name in ("vdd", "vref", "vcm")}
+    # an ammeter's current is positive into its first node, a supply's negative
+    supplies["boundary"] = (supplies["vdd"][0], column(columns, "i(v.x1.xctl.vboundary)")[window])
+    power = {name: convert.average_power(time[window], [supply]) for name, supply in supplies.items()}
     return {
         "codes": codes,
         "vin": vin,
@@ -169,38 +337,129 @@ def measure(columns, time, vdd: float, stf: float, lsb: float, g_beta1: float, g
         "residue_max_lsb": convert.residue_max(residues[settled], lsb),
         "startup_conversions": convert.startup_conversions(residues, lsb),
         "loop_error_lsb": convert.loop_error(vx, vin, residues, stf, g_beta1, g_beta2_gamma, lsb),
-        "power_uw": convert.average_power(time[window], supplies) * 1e6,
+        "cm_min_v": cm_min,
+        "cm_max_v": cm_max,
+        "clearing": clearing,
+        "power": power,
     }
+
+
+def worst_clearing(clearing: dict) -> float:
+    if not clearing:
+        raise ValueError("no cleared nodes")
+    return max(abs(value) for value in clearing.values())
+
+
+def power_breakdown(supplies: dict, controller) -> dict:
+    """Power figures (uW) by supply and by share from the converter run's supplies (W) and the
+    controller's logic supply (W) from its own run; without the latter, no total."""
+    missing = {"vdd", "vref", "vcm", "boundary"} - set(supplies)
+    if missing:
+        raise ValueError(f"no power for {', '.join(sorted(missing))}")
+    uw = {name: value * 1e6 for name, value in supplies.items()}
+    converter = uw["vdd"] + uw["vref"] + uw["vcm"]
+    figures = {f"power_{name}_uw": uw[name] for name in ("vdd", "vref", "vcm")}
+    figures["power_core_uw"] = converter - uw["boundary"]
+    figures["power_boundary_uw"] = uw["boundary"]
+    if controller is None:
+        return figures
+    figures["power_controller_uw"] = controller * 1e6
+    total = converter + figures["power_controller_uw"]
+    if total <= 0:
+        raise ValueError(f"total power {total} uW is not positive")
+    for name in ("core", "boundary", "controller"):
+        figures[f"power_{name}_share"] = figures[f"power_{name}_uw"] / total
+    figures["power_uw"] = total
+    return figures
+
+
+def controller_power(time, columns) -> float:
+    """Mean power of the controller's logic supply over its counted conversions."""
+    start = FIRST_CONVERSION_NS + timing.CLEARING_CONVERSIONS * PERIOD_NS
+    stop = start + CONTROLLER_CONVERSIONS * PERIOD_NS
+    window = (time >= start * 1e-9) & (time <= stop * 1e-9)
+    if time[-1] < stop * 1e-9 * (1 - 1e-9):
+        raise sim.SimulationError("the controller run ended before its last conversion")
+    edges = rising_edges(time, column(columns, "v(dvalid)"), 0.5 * column(columns, "v(vdd_logic)")[-1])
+    if np.sum((edges > start * 1e-9) & (edges < stop * 1e-9)) != CONTROLLER_CONVERSIONS:
+        raise sim.SimulationError("the controller alone did not raise DVALID once a conversion")
+    return convert.average_power(time[window], [(column(columns, "v(vdd_logic)")[window],
+                                                 column(columns, "i(vlogic)")[window])])
+
+
+def controller_netlist() -> str:
+    """The controller's transistor netlist as signoff hands it over, inline or included."""
+    text = Path(sim.environment("SIGNOFF_NETLIST")).read_text()
+    if re.search(rf"^\.subckt {cosim.gates.MODULE} ", text, re.M):
+        return text
+    for path in re.findall(r'^\.include\s+"?([^"\s]+)"?', text, re.M):
+        if Path(path).name == f"{cosim.gates.MODULE}.spice":
+            return Path(path).read_text()
+    raise sim.SimulationError(f"the bench's netlist holds no {cosim.gates.MODULE}")
+
+
+def cpu_seconds() -> float:
+    """CPU time of every simulator and compiler run of this bench so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main() -> int:
     corner = sim.corner()
+    folder = sim.workdir()
+    built = cosim.build(folder, corner["vdd"], sim.environment("PDK_ROOT"))
     chosen = coefficients_bench.trim_search()
     transfer = coefficients_bench.measure_transfer(chosen["code"])
-    output = sim.run(deck(corner, chosen["code"]), "convert", timeout_s=DECK_TIMEOUT_S)
-    time, columns = read_table(sim.workdir() / "convert.dat")
+    top_level = (sim.ROOT / "spice" / "nsadc.spice").read_text()
+    runs = {"convert": deck(corner, chosen["code"], built["spice"], top_level)}
+    if corner["name"] in POWER_CORNERS:
+        split = cosim.split_supply(controller_netlist(), cosim.boundary_instances(built["module"], built["parts"]))
+        runs["controller"] = controller_deck(corner, split)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(sim.run, text, name, DECK_TIMEOUT_S) for name, text in runs.items()}
+        outputs = {name: future.result() for name, future in futures.items()}
+
+    time, columns = read_table(folder / "convert.dat")
     result = measure(columns, time, corner["vdd"], transfer["stf"], transfer["lsb_v"],
                      chosen["g_beta1"], chosen["g_beta2_gamma"])
+    lsb = transfer["lsb_v"]
 
     print("codes = " + " ".join(str(code) for code in result["codes"]))
-    print("residues_lsb = " + " ".join(f"{value / transfer['lsb_v']:.3f}" for value in result["residues"]))
-    for line in output.splitlines():
-        if "Total" in line and "time" in line:
-            print("simulator: " + line.strip())
+    print("residues_lsb = " + " ".join(f"{value / lsb:.3f}" for value in result["residues"]))
+    for name, output in outputs.items():
+        for line in output.splitlines():
+            if line.startswith(("Total elapsed time", "Total analysis time")):
+                print(f"{name}: {line.strip()}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"trim_code = {chosen['code']}")
     print(f"stf = {transfer['stf']:.5f}")
-    print(f"lsb_mv = {transfer['lsb_v'] * 1e3:.5f}")
+    print(f"lsb_mv = {lsb * 1e3:.5f}")
     # the row bounds the size of the worst window's error; its sign is printed apart
     print(f"track_error_signed_lsb = {result['track_error_lsb']:.4g}")
     print(f"track_error_lsb = {abs(result['track_error_lsb']):.4g}")
-    for name in ("residue_max_lsb", "startup_conversions", "loop_error_lsb", "power_uw"):
+    for name in ("residue_max_lsb", "startup_conversions", "loop_error_lsb"):
         print(f"{name} = {result[name]:.4g}")
+    print(f"cm_min_v = {result['cm_min_v']:.4f}")
+    print(f"cm_max_v = {result['cm_max_v']:.4f}")
+    for name, value in result["clearing"].items():
+        print(f"clear_{name}_mv = {value * 1e3:.4f}")
+    print(f"reset_clear_mv = {worst_clearing(result['clearing']) * 1e3:.4f}")
+
+    # POWER
+    logic = None
+    if "controller" in outputs:
+        time, columns = read_table(folder / "controller.dat")
+        logic = controller_power(time, columns)
+    else:
+        print(f"controller alone: not run at {corner['name']}, since the power row holds typ only")
+    for name, value in power_breakdown(result["power"], logic).items():
+        print(f"{name} = {value:.4g}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sim.SimulationError, ValueError, KeyError) as error:
+    except (sim.SimulationError, cosim.SplitError, ValueError, KeyError) as error:
         print(f"convert bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -17,7 +17,7 @@ from nsadc import convert_bench, timing  # noqa: E402
 
 
 def conversion_figure(time, columns, conversion: int, path: Path):
-    start = convert_bench.FIRST_CONVERSION_NS + conversion * convert_bench.PERIOD_NS
+    start = convert_bench.COUNTED_START_NS + conversion * convert_bench.PERIOD_NS
     window = (time >= start * 1e-9) & (time <= (start + convert_bench.PERIOD_NS) * 1e-9)
     if time[-1] < (start + convert_bench.PERIOD_NS) * 1e-9 or window.sum() < 100:
         raise ValueError(f"conversion {conversion} is not in the waveforms")
@@ -65,7 +65,7 @@ def main(argv):
     run, out = Path(argv[1]), Path(argv[2])
     time, columns = convert_bench.read_table(run / "convert.dat")
     out.mkdir(parents=True, exist_ok=True)
-    complete = int((time[-1] * 1e9 - convert_bench.FIRST_CONVERSION_NS) // convert_bench.PERIOD_NS)
+    complete = int((time[-1] * 1e9 - convert_bench.COUNTED_START_NS) // convert_bench.PERIOD_NS)
     last = min(complete, convert_bench.CONVERSIONS) - 1
     if last < 0:
         raise ValueError("the waveforms hold no complete conversion")
