@@ -205,8 +205,15 @@ Controller
   gates are the kit's clock-gate cell (sg13g2_lgcp_1), so the timer sees them as clocks.
 - The kit clock gate's latch holds while CLK is high, so a strobe would have run on to the
   falling edge after reset was asserted. cmpclk is ANDed with RST_N after its gate.
-- Holding ph3 through reset in its falling-edge window would have dropped it half a slot
-  after release. A reset-hold flop clears it on the first rising edge instead.
+- Reset first held the top switch, ph1 and ph3 on, to clear the FIR before the first
+  conversion. A gate booster charges its capacitor only while its phase is low, so a phase
+  held high from power-up leaves its gate line near 0.3 V and its switch open: the top plates
+  started the first conversion at 0.37 V at slow_cold. Reset now holds every phase off, and
+  the first conversion after release is a clearing pass that pulses only the top switch, ph1
+  and ph3 in their own slots, with no sampling, strobe, code or DVALID. The logic bench checks
+  the pass, and checks every quarter slot, reset included, that no boosted or bootstrapped
+  phase stays high longer than its window in the timing table; the earlier controller fails
+  that check in reset.
 - With the gated clocks still during reset, the controller deck at slow_cold and ngspice's
   default reltol still stops with 'timestep too small, trouble with node vdd', now at
   25.08 ns of the 40 ns supply ramp (VDD near 0.68 V), as the flip-flops' internal clock
@@ -278,8 +285,85 @@ Layout
   7.49 fF). The channel router lays its vertical Metal3 lines in the order in which their nets
   first appear (G4, R1P, PH5, G5R1P, DP, G5DP, DN, G5DN, R1N, G5R1N), so the switch row mirrors
   but its wiring does not. Averaging the couplings of PH5 and the ph5 gate lines over the two
-  halves in the extracted netlist left 0.41 mV at typ. Fix, not done yet: route the switching
-  lines of the P and N halves in mirrored order.
+  halves in the extracted netlist left 0.41 mV at typ. Fix: the switches, the ph5 bootstrap
+  circuits and their channels are drawn once, as the TOPP half, and placed twice, the second
+  copy flipped about the middle of the capacitor array. The gate boosters stand upside down
+  under both halves, and each switching line of the channel between them is drawn out to the
+  mirror image of its span. In the extracted netlist every switching line now couples to a P
+  net exactly as to its N net (PH5 0.461 fF to R1P and to R1N, G4 0.422 fF to each). Only
+  the couplings among the capacitor nets still differ between the halves, in the channel
+  under the array, where the P and N net of one capacitor run on different tracks (R1P to
+  R2N 16.0 fF, R1N to R2P 19.8 fF). The -0.14 to -0.17 mV that the top plates still show
+  after ph5 (table below) is not traced further.
+- The first mirrored draft failed the Metal4 minimum area (0.144 um2) where a ph5 gate line
+  meets its switch in a single via stack. A 0.6 um piece of Metal4 is drawn there. That draft
+  also kept the boosters' ports in a channel below them, joined to the halves through spines
+  right of the block, and the mirrored spans of those lines put 75 to 94 fF on G1 to G4 and
+  PH5 (52 to 63 fF before). With the boosters upside down their lines carry 50 to 68 fF.
+- The mirrored layout took 11 to 16 fF of wiring off every Cres1, Cres2 and Cd node, which
+  now carry 107 to 132 fF. With the old 56 and 58 units the trim chose a higher G (17.65 at
+  slow_cold in the FIR network's block bench, over the 17.5 of the FIDA gain row), and G·β1
+  over G·β2γ rose from about 1.99 to 2.04 against 1.949. Cres1 now has 58 units and Cd and
+  Cres2 62, in columns of 16 slots. With the FIDA of commit 36410cc the block bench (signoff
+  run of the FIR network's configuration) reads G·β2γ 0.987 to 1.002 and G·β1 1.972 to
+  1.990, at G 16.57 (fast_hot, code 9), 17.00 (typ, code 5) and 17.18 (slow_cold, code 10).
+- Each ph5 switch now sits under the gate spine of its own bootstrap circuit, so the ph5 gate
+  lines carry 25 fF of wiring instead of 47 to 60 fF, most of it inside the bootstrap cell,
+  whose gate spine runs its whole height. The third harmonic at fast_hot did not move.
+  signoff sim runs of the transfer bench on the mirrored array, with the FIDA of commit
+  36410cc and the bench's options (reltol 1e-5, vntol 1 uV), read as follows. The offset
+  after ph5 is the quantizer's input, TOPN - TOPP, at slot 3.9 of the zero-input conversion.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - slow_cold
+       - typ
+       - fast_hot
+     * - top plates after ph5 with zero input (ph5_offset_mv)
+       - -0.138 mV
+       - -0.151 mV
+       - -0.168 mV
+     * - code offset
+       - -0.073 LSB
+       - -0.081 LSB
+       - -0.091 LSB
+     * - HD2 of code plus residue
+       - -107.1 dBc
+       - -111.2 dBc
+       - -123.1 dBc
+     * - HD3 of code plus residue
+       - -102.0 dBc
+       - -91.6 dBc
+       - -76.6 dBc
+     * - CPU time
+       - 12.5 min
+       - 11.2 min
+       - 10.8 min
+
+  A run at typ with reltol and vntol halved (NSADC_TOLERANCE_SCALE 0.5, 15.5 minutes of CPU)
+  moved the offset after ph5 by 0.1 uV, against the 50 uV that a tenth of its 0.5 mV bound
+  allows, the fitted cubic by 0.05 uV and HD3 by 0.02 dB, so the bench's options hold for
+  the new figure too.
+
+  This is the fourth recorded attempt at HD3 at fast_hot (after the larger bootstrap
+  capacitors, the FIR couplings moved to ground and the delayed release in Sampling), and it
+  still misses -85 dBc. The first array with gate lines of 47 to 60 fF read -75.8 dBc, this
+  one with 25 fF -76.6 dBc, so the part of the gate line outside the bootstrap cell is not
+  what sets it. A scratch run of the same fast_hot deck with every extracted capacitor on the
+  nets of the four ph5 bootstrap circuits removed (their inner nodes and gate lines, 326 fF
+  in all, 9.9 minutes of CPU) read -85.5 dBc, with a cubic of 46 uV against 126 uV. The
+  wiring inside the bootstrap cell, which this layout leaves as it was, is therefore what
+  sets HD3 at fast_hot, and a compact bootstrap cell is the next step. Both groups of its
+  nets matter: without the wiring of the gate lines and the capacitor plates (230 fF) the
+  run read -82.4 dBc, without that of Z, ONB and GM (137 fF) -82.9 dBc (8.6 and 8.9 minutes
+  of CPU).
+
+  At the two crossed corners where HD3 missed (signoff sim of the crossed configuration) it
+  reads -84.5 dBc at ff, 1.08 V, 105 C (-82.9 dBc with the first array) and -77.3 dBc at ff,
+  1.32 V, 105 C with wcs passives (-77.1 dBc), and the top plates end ph5 at -0.162 and
+  -0.146 mV (11.5 and 12.5 minutes of CPU).
 
 Simulation time of the block benches
 -------------------------------------
@@ -303,57 +387,90 @@ Simulation time of the block benches
 Converter bench
 ---------------
 
-- The whole converter stops with 'timestep too small, trouble with node vdd'. Runs of its deck
-  at typ on 2026-12-20 stopped 1.5 ns after the rising CLK edge of slot 19, where the output
-  register loads, the SAR register's inputs switch to their clear value together and ph4
-  falls, but in a different conversion for each option set: 2.18 us with the bench's options
-  (with KLU and without), 981 ns at default reltol, vntol and abstol, 581 ns with trapezoidal
-  integration, 480 ns with a 5 ns step limit and 1.38 us at reltol 2e-3. At slow_cold the
-  bench's deck stops at 443.04 ns every time, 3 ns into the comparator strobe of slot 12, also
-  with a Newton limit of 50 iterations a time point (itl4).
-- Cause, found with scratch runs of the slow_cold deck on 2026-12-20. With ngspice's debug
-  messages on (set ngdebug) every retry before the stop reports the node solution as NaN, so
-  cutting the step cannot help. Run under gdb with floating-point traps on invalid operations,
-  the first invalid operation of the whole run is a square root of -3.9e-9 inside the kit's
-  compiled PSP model (psp103.osdi, eval_0), while ngspice loads the output NMOS of the kit
-  buffer that drives CMPCLK (xbuf_CMPCLK, sg13g2_buf_4, XN1, 2.96/0.13 um, 4 fingers). That
-  device is off, with CMPCLK high, and its terminal voltages at the last accepted point are
-  ordinary. The typ deck, run the same way, first fails at the same instruction of the model
-  with a square root of -9.5e-9, while loading the NMOS XN5 (0.42/0.13 um) of a kit flip-flop of
-  the controller (x178, sg13g2_dfrbpq_1), and the controller's own design deck at slow_cold and
-  default reltol fails there too, in the output NMOS of the POS10 buffer, with exactly the same
-  argument as the CMPCLK buffer's (-3.91113e-9). So the argument follows the device's size and
-  temperature, and the bias only decides when the model takes that root. A NaN from one device
-  reaches every node through the solve, and the step then falls to 1e-21 s. The stop moves
-  with any change of the step sequence, because the root is taken only in a narrow range of
-  the Newton iterates.
-- No deck of a few devices reproduces it. The same NMOS alone, swept in DC over -1.5 to 2.5 V
-  on two terminals at a time and in transient with one terminal switching at 1 GHz under a
-  slow ramp of another, ran with the same traps and raised no invalid operation, nor did the
-  comparator, clocked through a kit buffer, at 36 input levels and common modes near the
-  failing one.
-  Inside the converter the Newton iterates also move the model's inner nodes (gate, source
-  and noise nodes of each device), which a small deck solved to convergence does not.
-- With gate current, GIDL and impact ionisation switched off in a diagnostic copy of the MOS
-  cards (swigate, swgidl and swimpact at 0), the slow_cold deck ran through 1.2 us and the
-  typ deck through the whole 4.2 us (2068 s of CPU). With only swigate or only swimpact at 0
-  the slow_cold deck also ran through 1.2 us, and with only swgidl at 0 it stopped at
-  191.4 ns instead. ``make convert-diagnostic`` runs the converter bench unchanged on that
-  copy at the three corners and records the figures in Converter bench on diagnostic
-  models. The product, its benches and signoff keep the kit's own cards.
-- Earlier attempts, each of which moved the stop but did not remove it: absolute tolerances
-  (vntol 10 uV and abstol 0.1 nA, then vntol 0.1 mV and abstol 1 nA), reltol 5e-4, 1e-4 and
-  2e-3, trapezoidal integration, a 5 ns step limit, a 0.01 fF shunt (dropped, since it also
-  lands inside the kit's models), and a Newton limit of 50 iterations a time point instead of
-  10. In the controller deck, clock gates held still during reset moved its stop as well.
-- On the diagnostic models the bench's options do not pass the convergence test: at typ the
-  codes of a run at reltol 1e-4 differ in 8 of the 10 conversions, by 1 or 2 codes, and the
-  residues by up to 0.88 LSB (Converter bench on diagnostic models). The noise-shaping loop
-  feeds each residue into the next decisions, so a difference of a fraction of an LSB changes
-  later codes. The reference run took 81.8 minutes against 36.7.
-- The deck costs about 30 ms of CPU an iteration (about 3,300 MOS, of which the controller's
-  kit cells are 2,670 and its 53 flip-flops 1,700) and about 23 iterations a simulated ns, so
-  the whole run would take about 48 minutes of CPU at typ, over the 30 minutes of a bench.
+The converter bench now runs every analog leaf on transistors and the controller's synthesised
+gate netlist as event-driven logic in Icarus, inside ngspice through d_cosim. The kit cells at
+the logic's boundary stay on transistors:
+
+- the output buffers of every phase line, DAC control, DOUT bit and DVALID (sg13g2_buf_4 on
+  POS, NEG and CMPCLK, sg13g2_buf_2 elsewhere), which drive the top level's wire loads and the
+  analog blocks,
+- the two gates that load CMPP and CMPN (sg13g2_nor2b_1 and sg13g2_nand2b_1), whose outputs
+  are bridged back into the logic,
+- the clock inverter that starts the falling-edge clock path. CLK itself is bridged to the
+  flip-flops and clock gates behind its 50 ohm source and 100 ps edges.
+
+The split is written from the Yosys netlist at every run and compiled into the run folder. Every
+bridged net carries the wire load of the netlist writer plus the Liberty input capacitance of the
+event-driven pins that it feeds, so CLK carries about 75 fF. The gate models have no delay, so
+the logic's outputs are held back by 0.2 ns, a flip-flop's clock-to-output time at typ. The
+boundary cells have their own supply branch, which gives their share of the power. The power
+row adds the controller's logic from a run of the controller alone on transistors, with its
+boundary cells on a separate supply, over the first conversion after the clearing pass. That run
+is made at typ only.
+
+- d_cosim's Icarus shim passes each port through one 32-bit VPI word. With the 43 logic outputs
+  in one vector, the 11 above bit 31 (the phase lines and CMPCLK) never reached ngspice, while
+  Icarus itself ran them. The ports are now cut into words of 32 bits. The shim also scales
+  Icarus ticks by the time unit, so the logic is compiled at 1 ps for unit and precision.
+- ngspice sets trtol to 1 as soon as any XSPICE device is present, which tightens the
+  truncation error of the whole analog core sevenfold. The bench sets xtrtol back to 7.
+- At the earlier options (gear, reltol 1e-3, vntol 0.1 mV, abstol 1 nA) the deck at typ stops
+  with 'timestep too small, cause unrecorded' at 881 ns, 1 ns into the last strobe of the first
+  counted conversion. The same deck on the diagnostic copy of the MOS cards (below) runs past it,
+  so this is the stop in the kit's compiled PSP model described below, now without the
+  controller's cells. At reltol 1e-4 the deck runs through the whole 4.6 us at typ in about 16
+  minutes of CPU (scratch run with trim code 4), and the bench now uses that.
+- The controller alone stopped with 'timestep too small' at 1381 ns at gear, reltol 1e-3,
+  vntol 0.1 mV and abstol 1 nA, 19 ns before the end of a second counted conversion. Its power
+  deck now runs one counted conversion, which it completes at those options.
+- Stimulus decks that drove CMPP and CMPN through 1 kohm made the two comparator gates take
+  about 20 Newton iterations a time point while the two inputs differ: about 20,000 iterations
+  over 140 ns, against 2,000 with 1 ohm. A 150 ns deck of all boundary cells took 80 s of CPU
+  that way. In the converter the comparator's latch drives them, and the power deck drives
+  them through 50 ohm.
+- The first run of the bench at typ (signoff sim, trim code 8, 32 minutes of CPU of which the
+  converter deck took 21 and the controller alone 7) met the track error (0.68 LSB) and power
+  (95.8 uW: analog core 25.4, boundary cells 6.9, controller 63.5) and missed the residue
+  (1.093 LSB in the ninth counted conversion, so start-up reads 9) and the loop equation
+  (0.71 LSB). The residues all lean negative, by -0.29 to -1.09 LSB.
+- In that run the stand-in comparator of the controller's power deck fell with the CLK edge on
+  which the controller takes its decision. It now holds its output 5 ns past that edge, and
+  the controller alone then draws 64.3 uW instead of 63.5 (scratch run, 8.4 minutes of CPU).
+- Before the first counted ph5 the top plates sit 191 mV (TOPP) and 110 mV (TOPN) below VCM,
+  81 mV apart, Cd 19 mV above it on both halves and Cres1 and Cres2 within 3.5 mV. The FIR
+  pairs agree within 0.2 mV, so only their common mode misses the 1 mV. The top plates follow
+  the input kick of the bootstrap circuits when SAMPLE falls, which is listed. Their common
+  mode at the strobes is 0.479 to 0.481 V.
+- The same deck at half the bench's reltol and vntol (reltol 5e-5, vntol 0.5 uV, 30 minutes of
+  CPU, run apart from signoff on the deck that the typ run wrote) gives the same first eight
+  codes, but its residues drift from the bench's by 0.002 LSB in the first counted conversion
+  to 0.04 LSB in the eighth, and the ninth decision flips: codes 847 and 850 against 848 and
+  848, residues apart by up to 0.95 LSB. The loop amplifies every small difference of a
+  residue, so reltol 1e-4 does not pass the convergence test, and reltol 1e-3 stops (above).
+  The reference run reads a track error of 0.81 LSB and a largest residue of 0.98 LSB.
+- At slow_cold the first run of the bench reached the 30-minute limit of a bench, on a machine
+  shared with three other workers: the trim search and the transfer took 9 minutes, and the
+  converter deck was stopped after about 20 minutes of CPU, before its end.
+- At fast_hot (trim code 10, 27 minutes of CPU, 21 of them in the converter deck) the bench met
+  the track error (0.59 LSB), the residue (0.88 LSB) and start-up (2), and missed the loop
+  equation (0.72 LSB). The top plates sat 242 and 120 mV below VCM before the first counted
+  ph5, and their common mode at the strobes was 0.475 to 0.479 V.
+
+Earlier findings, with the controller on transistors:
+
+- The converter stopped with 'timestep too small' at typ and slow_cold, and reached its time
+  limit at fast_hot. Under floating-point traps the first invalid operation was a square root
+  of a small negative number inside the kit's compiled PSP model (psp103.osdi), in the output
+  NMOS of a kit buffer or in a flip-flop NMOS, after Newton had already diverged (iterates near
+  1e6 V). No deck of a few devices reproduced it. A diagnostic copy of the MOS cards with gate
+  current, GIDL and impact ionisation off (``make convert-diagnostic``) ran through, and stands
+  in for nothing in sign-off.
+- Absolute tolerances, reltol from 5e-4 to 2e-3, trapezoidal integration, a step limit, a
+  shunt capacitor and a Newton limit of 50 iterations each moved the stop but did not remove it.
+- The deck of about 3,300 MOS, 2,670 of them the controller's kit cells, cost 35 to 48 minutes
+  of CPU a corner. At typ the codes of a run at reltol 1e-4 differed from those at reltol 1e-3 in
+  8 of 10 conversions, because the loop carries every small difference of a residue into the
+  next decisions.
 
 Netlisting
 ----------
@@ -363,3 +480,75 @@ Netlisting
 - The CDAC's port list is long enough that xschem continues it on a second line, which it
   also comments out, so the subcircuit lost its TOP port. The Makefile now uncomments the
   continuation lines too.
+
+FIDA trim
+---------
+
+- The first reservoir was a fixed Ca of 10 units of 14 x 14 um and a binary bank of 1, 2, 4
+  and 8 units, switched straight by TRIM[3:0], so it ran from 10 to 25 units. At the corners
+  between the locked ones it ran out at both ends. Code 15 left G·β2γ at 0.900 at ss, 1.08 V,
+  105 C and at 0.937 at ff, 1.08 V, 105 C, and code 0 left G·β1 at 2.075 at ff, 1.32 V, -40 C.
+- We then drew reservoir sizes in equal ratios, 33 to 124 units of 7.3 x 7.3 um (81 fF) in
+  steps of 8 to 10 %, on the rule that G follows the 0.3 power of the reservoir. On the
+  extracted FIDA at typ the steps of G fell from 4.2 % at code 0 to 0.8 % at code 15.
+  Scratch runs that added units to the extracted reservoir or removed them showed why: G
+  follows about the 0.45 power of the reservoir near 33 units and only the 0.1 to 0.2 power
+  above 120 units.
+
+  .. list-table:: G of the extracted FIDA against the reservoir size (block bench decks)
+     :header-rows: 1
+
+     * - Corner
+       - 33 units
+       - 60 units
+       - 124 units
+       - 160 units
+     * - typ
+       - 14.18
+       - 17.61
+       - 20.38
+       - 21.10
+     * - ss, 1.08 V, 105 C
+       - 11.35
+       - 14.05
+       - 16.54
+       - 17.26
+     * - ff, 1.32 V, -40 C
+       - 16.87
+       - 20.93
+       - 23.61
+       - 24.14
+
+- The reservoir is now a Ca of 33 units and six bank bits of 2, 4, 9, 15, 31 and 49 units,
+  all of the same 7.3 um unit, so it runs from 33 to 143 units (2.7 to 11.6 pF). A static
+  decoder of 22 kit cells (rtl/trim_decoder.sv, synthesised like the controller) sits in
+  the top level beside the FIDA and turns TRIM[3:0] into the bank word. It first sat inside
+  nsadc_core, where its cells, which never switch, made the core's gain deck about 15 %
+  slower (37.2 s against 32.1 s of CPU at typ). The core benches now drive the bank word of
+  each code through kit buffers, from the same table that the decoder's Icarus test holds the
+  RTL and the gate netlist to, and the converter bench runs the decoder itself. The
+  bit sizes came from the curves above. The 16 words were then picked from the gain of the
+  extracted FIDA at all 64 words, at typ, ss 1.08 V 105 C and ff 1.32 V -40 C, as the chain
+  from word 0 to word 63 whose largest step of G over those three corners is smallest. The
+  reservoir steps widen from under 5 % near code 0 to 24 % at code 15.
+- Code 0 stays at 33 units because ff, 1.32 V, -40 C gives G 16.8 there and G·β1 2.007
+  (coefficients bench), and 35 units would take G·β1 past 2.046. Code 15 at 143 units
+  gives G 17.0 and G·β2γ 0.986 at ss, 1.08 V, 105 C.
+- Steps of G do not all stay under 3 %. With the drawn FIDA and FIR network (block bench
+  decks, every code) the largest step is 3.5 % at typ, 3.0 % at fast_hot and 4.4 % at
+  slow_cold, where G rises 1.6 times from code 0 to code 15 (3.2 % a step on average). The
+  bank has no word between 39 and 42 units, and near 33 units one unit moves G by about
+  1.3 %, so at typ the step from code 3 to 4 is 3.4 % and its neighbours 1.6 to 1.7 %.
+  Fix, not done yet: a seventh bank bit of 1 unit, so that the low codes can take even
+  steps and leave more of the span to the high codes.
+- tau0 at code 15 grew with the reservoir: 8.2 ns after a 5.1 ns start delay at slow_cold
+  (fida bench), against 6.5 ns after 4.7 ns with the first bank. 5 tau0 and the delay still
+  fit in the 60 ns of ph4.
+- The reservoir recharge draws about 6.1 uW at typ against its budget of 5 uW. A scratch run
+  of the block bench's gain deck at typ's code 8 (52 units, 4.2 pF) saw the reservoir drop by
+  0.48 V in ph4, so 2.0 pC a conversion comes back from VDD. Not fixed yet.
+- The coefficients bench at ff, 1.08 V, 105 C (make crossed) stops with 'timestep too small'
+  at 0.44 ns, on the bootstrap switch's node BT, in the tap run at code 13 with the positive
+  residue. The same deck stops there again, with its end moved to 921 ns as well, while a
+  copy that ends at 20 ns and saves one node runs through. A scratch copy of the tap run at
+  code 14 runs and gives G 16.84, G·β1 2.001 and G·β2γ 1.001. Not traced further yet.

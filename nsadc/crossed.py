@@ -1,6 +1,9 @@
 """The analog core at corners between the locked ones, recorded in a table.
 
-Usage: python3 -m nsadc.crossed OUT.rst [WORKERS]
+Usage: python3 -m nsadc.crossed OUT.rst [WORKERS [BENCH ...]]
+
+With BENCH names only those benches are run again, and the others are read back from
+the output that their last runs left in build/crossed.
 """
 import os
 import shutil
@@ -28,7 +31,7 @@ BENCHES = {
     "top_cv": ("cv_even_ff",),
     "fida": ("trim_code", "gain", "gain_code0", "gain_code15", "tau0_ns_code15"),
     "coefficients": ("trim_code", "gain", "g_beta1", "g_beta2_gamma"),
-    "transfer": ("stf", "k", "lsb_mv", "residue_max_lsb", "cubic_uv", "hd2_dbc", "hd3_dbc"),
+    "transfer": ("stf", "k", "lsb_mv", "residue_max_lsb", "cubic_uv", "ph5_offset_mv", "hd2_dbc", "hd3_dbc"),
 }
 LIMITS = {
     "comparator.decision_ns": (None, 2.0),
@@ -36,9 +39,14 @@ LIMITS = {
     "fida.gain": (14.5, 17.5),
     "coefficients.g_beta1": (1.85155, 2.04645),
     "coefficients.g_beta2_gamma": (0.95, 1.05),
+    "transfer.ph5_offset_mv": (-0.5, 0.5),
     "transfer.hd2_dbc": (None, -85.0),
     "transfer.hd3_dbc": (None, -85.0),
 }
+
+
+def output_file(bench: str, corner: str) -> Path:
+    return RUNS / f"{bench}_{corner}" / "signoff-sim.out"
 
 
 def run(bench: str, corner: str) -> dict:
@@ -47,10 +55,21 @@ def run(bench: str, corner: str) -> dict:
     # signoff sim exits 1 when a row is missed, which is recorded here, not an error
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
                            "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    output_file(bench, corner).write_text(f"exit {done.returncode}\n{done.stdout}")
+    return read(bench, corner)
+
+
+def read(bench: str, corner: str) -> dict:
+    """Figures of the last run of BENCH at CORNER, from the output that it left."""
+    path = output_file(bench, corner)
+    if not path.is_file():
+        return {"error": "not run"}
+    status, _, output = path.read_text().partition("\n")
     try:
-        return parse(done.stdout, bench, corner)
+        return parse(output, bench, corner)
     except ValueError:
-        return {"error": f"signoff sim exited {done.returncode} and printed no figures"}
+        return {"error": f"signoff sim {status} and printed no figures"}
 
 
 def verdict(key: str, value) -> str:
@@ -86,16 +105,22 @@ def table(results: dict) -> str:
 
 
 def main(argv) -> int:
-    if len(argv) not in (1, 2):
+    if not argv:
         print(__doc__, file=sys.stderr)
         return 2
-    workers = int(argv[1]) if len(argv) == 2 else os.cpu_count()
-    jobs = [(bench, corner) for bench in BENCHES for corner in CORNERS]
+    workers = int(argv[1]) if len(argv) > 1 else os.cpu_count()
+    chosen = argv[2:] or list(BENCHES)
+    unknown = set(chosen) - set(BENCHES)
+    if unknown:
+        print(f"no crossed bench {', '.join(sorted(unknown))}", file=sys.stderr)
+        return 2
+    jobs = [(bench, corner) for bench in BENCHES if bench in chosen for corner in CORNERS]
     # the long benches first, so the short ones fill the gaps at the end
     jobs.sort(key=lambda job: list(BENCHES).index(job[0]), reverse=True)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         found = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
-    results = {bench: {corner: found[(bench, corner)] for corner in CORNERS} for bench in BENCHES}
+    results = {bench: {corner: found[(bench, corner)] if (bench, corner) in found else read(bench, corner)
+                       for corner in CORNERS} for bench in BENCHES}
     Path(argv[0]).write_text(table(results))
     return 0
 
