@@ -112,13 +112,15 @@ release starts from a cleared FIR. After reset release the first rising edge sta
 Trim
 ----
 
-TRIM[3:0] sets the FIDA reservoir, so it scales both feedback taps together. The code for a
-part is the one that minimises the larger of the errors of G * beta1 against 1.949 and
-G * beta2 * gamma against 1. The benches pick it per corner with the same search. Codes 0 to 15
-cover the three signed-off corners (codes 4, 9 and 11 at typ, slow_cold and fast_hot) but not
-every corner inside the supply and temperature range: at ss, 1.08 V, 105 C and at ff, 1.32 V,
--40 C the best code sits at the end of the range and the taps miss their limits (Corners between
-the locked ones).
+TRIM[3:0] sets the FIDA reservoir, so it scales both feedback taps together. A static decoder
+of kit cells beside the FIDA turns the code into the word of a six-bit bank on a fixed part of
+33 units, so the reservoir runs from 33 units (2.7 pF) at code 0 to 143 units (11.6 pF) at code
+15, in steps chosen so that G rises by nearly the same ratio every code. The code for a part is
+the one that minimises the larger of the errors of G * beta1 against 1.949 and G * beta2 * gamma
+against 1. The benches pick it per corner with the same search: codes 8, 11 and 10 at typ,
+slow_cold and fast_hot. At the corners between the locked ones that were run, ss at 1.08 V and
+105 C takes code 15 and ff at 1.32 V and -40 C code 0, both inside the limits (coefficients
+bench, runs of 2026-12-20). One step moves G by up to 3.5 % at typ and 4.4 % at slow_cold.
 
 Layout
 ------
@@ -129,11 +131,12 @@ other leaves are simulated as schematics with estimated wire loads.
 
 .. figure:: figures/fida_layout.png
 
-   FIDA: the reservoir array of 14 x 14 um MIM units at the top, the output stage below it.
+   FIDA: the reservoir array of 7.3 x 7.3 um MIM units at the top, the output stage below it.
    Drawn by ``make figures`` from ``make layout``.
 
 .. figure:: figures/fir_network_layout.png
 
    FIR network: the common-centroid array of Cres1, Cres2 and Cd with its dummy ring at the top,
-   then the switches, the four bootstrap circuits and the four gate boosters. Drawn by
-   ``make figures`` from ``make layout``.
+   then the TOPP half and its mirror image side by side, each with its switches and its two ph5
+   bootstrap circuits, and the four gate boosters below. Drawn by ``make figures`` from
+   ``make layout``.

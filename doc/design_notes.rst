@@ -463,8 +463,8 @@ Earlier findings, with the controller on transistors:
   of a small negative number inside the kit's compiled PSP model (psp103.osdi), in the output
   NMOS of a kit buffer or in a flip-flop NMOS, after Newton had already diverged (iterates near
   1e6 V). No deck of a few devices reproduced it. A diagnostic copy of the MOS cards with gate
-  current, GIDL and impact ionisation off (``make convert-diagnostic``) ran through, and stands
-  in for nothing in sign-off.
+  current, GIDL and impact ionisation off ran through. That copy served as a stand-in for the
+  converter rows until the controller became event-driven logic, and has been retired.
 - Absolute tolerances, reltol from 5e-4 to 2e-3, trapezoidal integration, a step limit, a
   shunt capacitor and a Newton limit of 50 iterations each moved the stop but did not remove it.
 - The deck of about 3,300 MOS, 2,670 of them the controller's kit cells, cost 35 to 48 minutes

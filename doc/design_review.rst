@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reading it against the requirements, working
 concrete cases through it (headroom, range, stability and start-up at the worst corner, the
 logic's sequences, the CPU time of the longest run) and recomputing its budgets. A second
-reading of the plan added cases C1 to C4, and the review of the move to bottom-plate
-sampling added R14 to R19. Each finding below names the test or run that
+reading of the plan added cases C1 to C4, the review of the move to bottom-plate
+sampling added R14 to R19, and the review of the corners step added R20 to R26. Each finding below names the test or run that
 covers it, or the part that it still waits for. Figures are from the runs named in the
 results table of the README.
 
@@ -79,10 +79,9 @@ results table of the README.
      - The converter bench needs 17 to 30 minutes a corner against a 30-minute default.
      - blocking
      - A 200 ns ramp and reset, then 12 conversions; minutes = 60; CPU time recorded.
-     - Recorded run time of every bench (Run time of the benches). On the kit's models the
-       converter bench stops before its last conversion (Design notes, Converter bench). On the
-       diagnostic models (make convert-diagnostic) it runs through in 38 to 43 minutes a corner,
-       over the 30 minutes of a bench. Listed.
+     - Recorded run time of every bench (Run time of the benches). With the controller as
+       event-driven logic the converter bench takes 27 to 35 minutes of CPU a corner on the
+       kit's models, over the 30 minutes of a bench. Listed.
    * - R10
      - CI summed to about 47 minutes with faults run after every other check.
      - major
@@ -116,17 +115,15 @@ results table of the README.
        the SAR resolves every Vx and 8-conversion means barely move.
      - major
      - The convert bench holds Vx after ph5 to STF*Vin + G*beta1*Vres(n-1) - G*beta2*gamma*Vres(n-2).
-     - convert bench, loop_error_lsb, own row loop_equation at 0.2 LSB. On the diagnostic models
-       (make convert-diagnostic) it reads 4.1 to 5.9 LSB, the systematic offset of the top
-       plates after ph5. Listed.
+     - convert bench, loop_error_lsb, own row loop_equation at 0.2 LSB. It reads 0.71 LSB at
+       typ and 0.72 LSB at fast_hot on the kit's models. Listed.
    * - C3
      - At +0.85 FS the four large bits always decide the same way, so one pair of halves of
        each never moves and a miswired control escapes.
      - major
      - The convert ramp runs near -0.85 FS at slow_cold and near +0.85 FS at typical and fast_hot.
-     - convert bench at slow_cold. On the kit's models the run stops in its first conversion; on
-       the diagnostic models it converts all ten at -0.85 FS (codes 192 to 196 after the
-       first). Listed.
+     - convert bench at slow_cold. With the controller as event-driven logic the run had not
+       ended inside 30 minutes on a shared machine; the bench is now allowed 60. Listed.
    * - C4
      - ph4 lasted 50 ns in the table while the FIDA was sized for 60 ns, an 8 % gain loss
        that no converter row measures.
@@ -192,4 +189,68 @@ results table of the README.
        list: the converter stops on the kit's models and needs 38 to 43 minutes a corner where
        it runs through, and the 26 trim searches of the whole-core fida and coefficients
        benches take about 95 core-minutes.
-
+   * - R20
+     - Reset held the top switch, ph1 and ph3 on from power-up, but a gate booster charges
+       only while its phase is low, so nothing was cleared and the first conversion at
+       slow_cold started with the top plates near 0.37 V.
+     - blocking
+     - Reset holds every phase off, and a clearing pass of the top switch, ph1 and ph3 runs
+       in their own slots after release, with no sampling, strobe, code or DVALID.
+     - logic bench: the clearing pass, and no boosted or bootstrapped phase high longer than
+       its window at any time, reset included (the earlier controller fails it). Own row
+       reset_clear (1 mV) in the converter bench. Not met: Cd sat 19 mV above VCM before the
+       first counted ph5 at typ, the FIR pairs within 0.2 mV of each other. Listed.
+   * - R21
+     - The comparator row was measured at 0.5 V of common mode while the converter's top
+       plates sat at 0.37 to 0.47 V at slow_cold.
+     - major
+     - R20's fix, and the comparator bench at the lowest and highest common mode that the
+       converter shows.
+     - comparator bench at 0.45 V and 0.481 V at every corner, the slower decision judged.
+       The converter bench prints cm_min_v and cm_max_v: 0.475 to 0.481 V at typ and
+       fast_hot. The 0.45 V level comes from the slow_cold run on diagnostic model cards,
+       because the slow_cold converter run has not yet ended inside its limit.
+   * - R22
+     - The trim did not reach ss, 1.08 V, 105 C or ff, 1.32 V, -40 C, and a binary bank on a
+       fixed Ca could not span the range with a small enough step.
+     - major
+     - Reservoir of 33 to 143 units with a six-bit bank, whose 16 words a static decoder of
+       kit cells picks. G follows about the 0.45 power of the reservoir at the low end and
+       0.1 to 0.2 at the high end, not the 0.3 of the plan, so the words were chosen from the
+       extracted FIDA's gain.
+     - fida_gain, g_beta1 and g_beta2_gamma at the locked corners and in the block
+       configurations; the coefficients bench at the crossed corners met every row at seven
+       of eight (Design notes, FIDA trim). The step of G reaches 4.4 % at slow_cold against
+       the plan's 3 %. Listed.
+   * - R23
+     - The FIR array routed the switching lines of both halves in one order, leaving 7.8 to
+       9.8 mV on the top plates after ph5 and HD3 of -75.8 dBc at fast_hot.
+     - major
+     - Mirrored routing of the two halves, and each ph5 bootstrap circuit beside its switch.
+     - Own row ph5_offset (0.5 mV) on the transfer bench: -0.14 to -0.17 mV at the three
+       corners. sampling_hd3 at fast_hot is still -76.6 dBc, set by the wiring inside the
+       bootstrap cell. Listed.
+   * - R24
+     - The whole converter did not run on the kit's models: Newton diverged on the
+       controller's kit cells, whose compiled PSP model has no voltage limiting.
+     - blocking
+     - The converter bench runs the controller's gate netlist in Icarus through d_cosim, with
+       its output buffers, the gates on CMPP and CMPN and the first clock cell on transistors.
+     - convert bench on the kit's own models: runs through at typ and fast_hot. Its options
+       do not pass the convergence test (a decision flips in the ninth conversion at reltol
+       5e-5), and its CPU time is 27 to 35 minutes a corner. Listed.
+   * - R25
+     - The power figures disagreed: the controller alone drew 69.2 uW while the whole
+       converter on diagnostic models drew 95.4 uW.
+     - minor
+     - Power printed by supply and by share beside the total.
+     - convert bench at typ: 95.75 uW in all, with the analog core 25.4 uW, the boundary cells
+       6.9 uW and the controller's kit cells 63.5 uW from the run of the controller alone. The
+       controller is over its 50 uW share. Listed.
+   * - R26
+     - One flipped decision moves the next two codes by about 2 and 1 LSB, so raw codes sit at
+       the 2 LSB limit of model_agreement unless the model follows the transistor run.
+     - minor
+     - The model starts from the transistor run's residues and takes that corner's STF, LSB,
+       offset and coefficients.
+     - Waits for the model (model_agreement).

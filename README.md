@@ -11,7 +11,7 @@ gain near 16, so the chip's decimator sees the noise pushed out of 156.25 kHz (O
             ┌──── top_switch (pht): TOPP, TOPN shorted and on VCM ───────────────────────┐
  INP ─[bootstrap_switch]─► input switches ─► bottom plates  cdac (P) ── TOPP ─┬─ comparator ─► sar_controller ─► DOUT[10:0], DVALID
  INN ─[bootstrap_switch]─► input switches ─► bottom plates  cdac (N) ── TOPN ─┤   ▲ CMPCLK      │ phases, POS/NEG, DRIVE
-                                                                               └─► fida (G≈16, TRIM[3:0]) ─► Cres1, Cres2
+                                                                               └─► fida (G≈16, bank ◄ trim_decoder ◄ TRIM[3:0]) ─► Cres1, Cres2
                           ph5: Cres1 straight, Cd crossed onto TOPP/TOPN ◄── Cd ◄─ph2─ Cres2   (fir_network)
 ```
 
@@ -86,22 +86,23 @@ Icarus Verilog, Magic, Netgen, KLayout and signoff on the path), two commands do
 
 ```
 bash .ci/run          # main job: builds everything, runs the tests, then signoff on the whole converter
-make test             # the tests alone (installs the Python packages, builds netlists and controller)
+make test             # the tests alone (installs the Python packages, builds netlists, controller and decoder)
 ```
 
 `.ci/run` installs what it uses (Debian packages that are missing, and the Python packages of
 requirements.txt), then runs `make test` and `signoff run` on the three configurations side by
 side (signoff/nsadc.toml for the whole converter, signoff/fida.toml and signoff/fir_network.toml
-for the two drawn blocks), and prints `signoff/pending`. The clean-clone run named above took
-2580 s of wall time on 8 cores and about 225 core-minutes (Run time of the benches), so on a
-machine of two cores it would take close to its two hours (see the pending list). While designing, one bench at
-one corner runs as `signoff sim signoff/nsadc.toml BENCH --corner typ`.
+for the two drawn blocks), and prints `signoff/pending`. Its CPU time is in Run time of the
+benches, and it is over the plan's 200 core-minutes (see the pending list), so on a machine of
+two cores it would not end inside two hours. While designing, one bench at one corner runs as
+`signoff sim signoff/nsadc.toml BENCH --corner typ`.
 
 Recorded runs that CI does not repeat: `make convergence` (simulator options of the precision
-benches), `make convert-diagnostic` (the converter bench on diagnostic models, recorded in
-Converter bench on diagnostic models), `make crossed` (the block benches at skewed and crossed corners of process, supply,
-temperature and passives, recorded in Corners between the locked ones), `make headroom` (the threshold
-table) and `make figures` (the layout pictures).
+benches, recorded in Convergence of the precision benches), `make crossed` (the block benches
+at skewed and crossed corners of process, supply, temperature and passives, recorded in Corners
+between the locked ones; `python3 -m nsadc.crossed OUT 4 coefficients` reruns one bench and
+reads the others back), `make headroom` (the threshold table) and `make figures` (the layout
+pictures).
 
 signoff is a tool this project needs: it is the sign-off, and it is installed on the machine,
 not in this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -114,14 +115,14 @@ not in this repository. Its last line is the verdict, and only `SIGNOFF PASS` is
 | `xschem/` | leaf schematics: bootstrap_switch, gate_booster, top_switch, cdac (written by make_cdac.py), comparator, fida, fir_network |
 | `layout/` | Magic Tcl scripts of the drawn fida and fir_network, and the picture script |
 | `spice/nsadc.spice` | hand-written analog core (`nsadc_core`) and top level (`nsadc`) |
-| `rtl/sar_controller.sv` | slot sequencer, SAR register, phases and clock gates |
-| `synth/` | Yosys script and the writer of the controller's SPICE netlist |
+| `rtl/` | the controller (slot sequencer, clearing pass, SAR register, phases and clock gates) and the FIDA's trim decoder |
+| `synth/` | Yosys scripts and the writer of the SPICE netlists of the controller and the decoder |
 | `benches/` | comparator and top-node C-V decks, threshold deck, controller testbench, design decks, crossed-corner configuration |
-| `nsadc/` | bench commands and measurement code (trim, coefficients, block bench, static transfer, converter, diagnostic converter runs, convergence, run times) |
+| `nsadc/` | bench commands and measurement code (trim, coefficients, block bench, static transfer, converter and its co-simulated controller, convergence, crossed corners, run times) |
 | `signoff/` | configurations, the locked limits (an unchanged copy) and the pending list |
 | `tests/` | unit tests of the measurement code and the controller, and the planted faults |
 | `doc/` | datasheet, threshold table, design review, design notes, convergence record, CPU times |
 
-The threshold table, the CDAC schematic, the controller netlist, the layouts and their pictures
-are generated: `make headroom`, `python3 xschem/make_cdac.py`, `make controller`, `make layout`
-and `make figures`.
+The threshold table, the CDAC schematic, the controller and decoder netlists, the layouts and
+their pictures are generated: `make headroom`, `python3 xschem/make_cdac.py`, `make controller`,
+`make decoder`, `make layout` and `make figures`.
