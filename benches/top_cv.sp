@@ -30,7 +30,7 @@ xreset reset resetsrc vddl 0 sg13g2_buf_2
 xcore vdd 0 vref vcm inp inn low low high reset low reset low low low
 + low low low low low low low low low low low
 + low low low low low low low low low low low
-+ low low low low cmpp cmpn nsadc_core
++ low low low low low low cmpp cmpn nsadc_core
 ccmpp cmpp 0 5f
 ccmpn cmpn 0 5f
 
