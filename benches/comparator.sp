@@ -45,11 +45,10 @@ cwiren outn 0 5f
 
 * TOP-PLATE COMMON MODE
 * The deck runs at the lowest and then at the highest common mode of the top plates at a
-* strobe that the converter showed: 0.45 V at slow_cold (converter bench on diagnostic model
-* cards, runs of 2026-12-20, conversions after the first) and 0.481 V at typ (converter bench
-* with the controller as event-driven logic, typ run of 2026-12-20; fast_hot read 0.475 to
-* 0.479 V). Both levels are run at every corner.
-.param cm = 0.45
+* strobe in the converter bench over its three corners: 0.4753 V at fast_hot and 0.4817 V at
+* slow_cold (clean-clone CI run of commit 4487672; typ read 0.4791 to 0.4810 V). Both levels
+* are run at every corner.
+.param cm = 0.4753
 
 .options method=gear reltol=1e-4
 .save v(vsupply) v(cmpclk) v(outp) v(outn) v(qp) v(qn) v(topp) v(topn) i(vsupply)
@@ -60,7 +59,7 @@ let valid = 1
 let pass = 0
 while pass lt 2
   if pass eq 1
-    alterparam cm = 0.481
+    alterparam cm = 0.4817
     reset
   end
   tran 5p 65n

@@ -115,15 +115,15 @@ results table of the README.
        the SAR resolves every Vx and 8-conversion means barely move.
      - major
      - The convert bench holds Vx after ph5 to STF*Vin + G*beta1*Vres(n-1) - G*beta2*gamma*Vres(n-2).
-     - convert bench, loop_error_lsb, own row loop_equation at 0.2 LSB. It reads 0.71 LSB at
-       typ and 0.72 LSB at fast_hot on the kit's models. Listed.
+     - convert bench, loop_error_lsb, own row loop_equation at 0.2 LSB. It reads 0.71 to 0.79
+       LSB over the three corners on the kit's models. Listed.
    * - C3
      - At +0.85 FS the four large bits always decide the same way, so one pair of halves of
        each never moves and a miswired control escapes.
      - major
      - The convert ramp runs near -0.85 FS at slow_cold and near +0.85 FS at typical and fast_hot.
-     - convert bench at slow_cold. With the controller as event-driven logic the run had not
-       ended inside 30 minutes on a shared machine; the bench is now allowed 60. Listed.
+     - convert bench at slow_cold: ten conversions at -0.85 FS on the kit's models (codes 187
+       to 191), every residue within 0.64 LSB.
    * - C4
      - ph4 lasted 50 ns in the table while the FIDA was sized for 60 ns, an 8 % gain loss
        that no converter row measures.
@@ -198,18 +198,18 @@ results table of the README.
        in their own slots after release, with no sampling, strobe, code or DVALID.
      - logic bench: the clearing pass, and no boosted or bootstrapped phase high longer than
        its window at any time, reset included (the earlier controller fails it). Own row
-       reset_clear (1 mV) in the converter bench. Not met: Cd sat 19 mV above VCM before the
-       first counted ph5 at typ, the FIR pairs within 0.2 mV of each other. Listed.
+       reset_clear (1 mV) in the converter bench. Not met: the top plates are within 0.18 mV,
+       but Cd sits 16 to 19 mV above VCM before the first counted ph5, the FIR pairs within
+       0.2 mV of each other. Listed.
    * - R21
      - The comparator row was measured at 0.5 V of common mode while the converter's top
        plates sat at 0.37 to 0.47 V at slow_cold.
      - major
      - R20's fix, and the comparator bench at the lowest and highest common mode that the
        converter shows.
-     - comparator bench at 0.45 V and 0.481 V at every corner, the slower decision judged.
-       The converter bench prints cm_min_v and cm_max_v: 0.475 to 0.481 V at typ and
-       fast_hot. The 0.45 V level comes from the slow_cold run on diagnostic model cards,
-       because the slow_cold converter run has not yet ended inside its limit.
+     - comparator bench at 0.4753 V and 0.4817 V at every corner, the slower decision
+       judged: 1.42 ns at slow_cold. The converter bench prints cm_min_v and cm_max_v, 0.475
+       to 0.482 V over the three corners in the clean-clone CI run of commit 4487672.
    * - R22
      - The trim did not reach ss, 1.08 V, 105 C or ff, 1.32 V, -40 C, and a binary bank on a
        fixed Ca could not span the range with a small enough step.
@@ -236,16 +236,16 @@ results table of the README.
      - blocking
      - The converter bench runs the controller's gate netlist in Icarus through d_cosim, with
        its output buffers, the gates on CMPP and CMPN and the first clock cell on transistors.
-     - convert bench on the kit's own models: runs through at typ and fast_hot. Its options
+     - convert bench on the kit's own models: runs through at the three corners. Its options
        do not pass the convergence test (a decision flips in the ninth conversion at reltol
-       5e-5), and its CPU time is 27 to 35 minutes a corner. Listed.
+       5e-5), and its CPU time is 27 to 38 minutes a corner. Listed.
    * - R25
      - The power figures disagreed: the controller alone drew 69.2 uW while the whole
        converter on diagnostic models drew 95.4 uW.
      - minor
      - Power printed by supply and by share beside the total.
-     - convert bench at typ: 95.75 uW in all, with the analog core 25.4 uW, the boundary cells
-       6.9 uW and the controller's kit cells 63.5 uW from the run of the controller alone. The
+     - convert bench at typ: 96.6 uW in all, with the analog core 25.4 uW, the boundary cells
+       6.9 uW and the controller's kit cells 64.4 uW from the run of the controller alone. The
        controller is over its 50 uW share. Listed.
    * - R26
      - One flipped decision moves the next two codes by about 2 and 1 LSB, so raw codes sit at

@@ -26,58 +26,60 @@ DOUT rises with INP − INN.
 ## Results
 
 Figures from the clean-clone CI run of 2026-12-20 (`bash .ci/run` in a fresh clone of commit
-cfc02c1 on 8 cores: 2580 s of wall time, signoff/nsadc.toml SIGNOFF OPEN, signoff/fida.toml and
-signoff/fir_network.toml SIGNOFF PASS, exit 0), except where another run is named. The FIDA and the FIR network are simulated from their extracted
-layouts (capacitance only), every other leaf from its schematic with estimated wire loads. Worst
-corner unless a corner is named.
+4487672 on 8 cores), except where another run is named. In that run signoff/fida.toml and
+signoff/fir_network.toml ended SIGNOFF PASS, with the planted Cd and Cres1 faults caught, and
+signoff/nsadc.toml failed on two bench errors that later commits mend: the top-node C-V deck
+still drove four trim pins of the core (rerun at the three corners after the fix: 0.013 to
+0.066 fF), and the static transfer at typ and slow_cold reached the bench's 30-minute limit
+(it is now allowed an hour, and the two runs named below stand in). The FIDA and the FIR
+network are simulated from their extracted layouts (capacitance only), every other leaf from its
+schematic with estimated wire loads. Worst corner unless a corner is named.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| FIDA gain after trim (extracted FIDA and FIR network) | 14.5 to 17.5 | 16.78 (fast_hot, code 11), 16.84 (typ, code 4), 17.19 (slow_cold, code 9) | met |
-| FIDA gain after trim, drawn blocks alone (signoff/fida.toml) | 14.5 to 17.5 | 16.84 (typ), 17.12 (slow_cold), 16.82 (fast_hot), codes 4, 9, 11 | met |
-| FIDA gain after trim, 8 mismatch samples at typ | 14.5 to 17.5 | 16.82 to 16.86 | met |
-| FIDA gain after trim, 2 samples each at slow_cold and fast_hot (own row) | 14.5 to 17.5 | 16.74 to 17.41 | met |
-| G·β1 after trim | 1.852 to 2.046 | 1.958 (slow_cold, typ) to 1.980 (fast_hot) | met |
-| G·β2γ after trim | 0.95 to 1.05 | 0.978 (fast_hot) to 0.987 (slow_cold) | met |
-| G·β2γ after trim, drawn blocks alone (signoff/fir_network.toml) | 0.95 to 1.05 | 0.982 (typ, fast_hot) to 0.984 (slow_cold) | met |
-| G·β1 and G·β2γ, 8 mismatch samples at typ | as above | 1.950 to 1.957, 0.979 to 0.983 | met |
-| G·β1 and G·β2γ, 2 samples each at slow_cold and fast_hot (own rows) | as above | 1.950 to 1.984, 0.975 to 1.001 | met |
-| FIDA gain with one code (4) at every corner (stretch) | 12 to 20 | 15.44 (fast_hot) to 16.80 (typ) | met |
-| comparator decision at 1 mV | 2 ns | 1.28 ns at slow_cold (0.75 typ, 0.58 fast_hot) | met |
-| even part of the top-node capacitance over VCM ± 0.35 V (own row) | 9 fF | 0.07 fF (fast_hot) | met |
-| controller bench and reset test (Icarus, RTL and gate level) | 0 | 0 failures in 6,856 checks, 0 unknown outputs | met |
-| static transfer through whole conversions, HD2 at -1 dBFS (own row) | -85 dBc | -87.8 (slow_cold), -104.0 (typ), -117.6 (fast_hot) | met |
-| static transfer through whole conversions, HD3 at -1 dBFS (own row) | -85 dBc | -89.4 (slow_cold), -89.3 (typ), -75.8 (fast_hot) | not met at fast_hot |
-| whole converter on the kit's models | | stops with 'timestep too small' (443 ns at slow_cold, 2.18 us at typ) or reaches its 30-minute limit (fast_hot): the kit's compiled PSP model returns NaN | tool |
-| whole converter on diagnostic models (make convert-diagnostic, runs of 2026-12-20): track error at typ | 1 LSB | 4.78 LSB | not met |
-| the same: largest residue | 1 LSB | 1.026 (typ), 0.735 (slow_cold), 0.817 (fast_hot) | not met at typ |
-| the same: start-up | 2 conversions | 5 (typ), 0 (slow_cold, fast_hot) | not met at typ |
-| the same: power at typ | 160 uW | 95.4 uW | met |
-| the same: loop equation (own row) | 0.2 LSB | 4.14 to 5.89 LSB | not met |
+| FIDA gain after trim (extracted FIDA and FIR network) | 14.5 to 17.5 | 16.98 (typ, code 8), 17.37 (slow_cold, code 11), 16.64 (fast_hot, code 10) | met |
+| FIDA gain after trim, drawn blocks alone (signoff/fida.toml) | 14.5 to 17.5 | 16.98 (typ), 17.31 (slow_cold), 16.67 (fast_hot) | met |
+| FIDA gain after trim, 8 mismatch samples at typ | 14.5 to 17.5 | 16.94 to 16.98 | met |
+| FIDA gain after trim, 2 samples each at slow_cold and fast_hot (own row) | 14.5 to 17.5 | 16.62 to 17.33 | met |
+| G·β1 after trim | 1.852 to 2.046 | 1.975 (fast_hot) to 1.994 (slow_cold) | met |
+| G·β2γ after trim | 0.95 to 1.05 | 0.989 (fast_hot) to 1.008 (slow_cold) | met |
+| G·β2γ after trim, drawn blocks alone (signoff/fir_network.toml) | 0.95 to 1.05 | 0.992 (fast_hot) to 1.006 (slow_cold) | met |
+| G·β1 and G·β2γ, 8 mismatch samples at typ | as above | 1.977 to 1.986, 0.997 to 1.000 | met |
+| G·β1 and G·β2γ, 2 samples each at slow_cold and fast_hot (own rows) | as above | 1.931 to 1.990, 0.976 to 1.005 | met |
+| FIDA gain with one code (8) at every corner (stretch) | 12 to 20 | 15.34 (slow_cold) to 16.83 (typ) | met |
+| comparator decision at 1 mV, top plates at 0.4753 V and 0.4817 V | 2 ns | 1.42 ns at slow_cold and 0.4753 V (1.37 at 0.4817 V; 0.80 typ, 0.60 fast_hot; signoff sim of the three corners after the levels were typed in) | met |
+| even part of the top-node capacitance over VCM ± 0.35 V (own row) | 9 fF | 0.066 fF (fast_hot, rerun after the fix) | met |
+| controller bench and reset test (Icarus, RTL and gate level) | 0 | 0 failures in 16,051 checks each, 0 unknown outputs | met |
+| static transfer through whole conversions, HD2 at -1 dBFS (own row) | -85 dBc | TR_HD2 | met |
+| static transfer through whole conversions, HD3 at -1 dBFS (own row) | -85 dBc | TR_HD3 | not met at fast_hot |
+| top-plate offset after ph5 with zero input (own row) | ±0.5 mV | TR_PH5 | met |
+| whole converter on the kit's models: track error at typ | 1 LSB | 0.68 LSB (0.74 slow_cold, 0.59 fast_hot) | met |
+| the same: largest residue | 1 LSB | 1.089 (typ), 0.634 (slow_cold), 0.886 (fast_hot) | not met at typ |
+| the same: start-up | 2 conversions | 9 (typ), 0 (slow_cold), 2 (fast_hot) | not met at typ |
+| the same: loop equation (own row) | 0.2 LSB | 0.71 (typ), 0.79 (slow_cold), 0.72 (fast_hot) | not met |
+| the same: FIR and top plates before the first counted ph5 (own row) | 1 mV | top plates within 0.18 mV; Cd +19.2 mV, Cres1 -3.5 mV, Cres2 -2.4 mV at typ (+18.5, -2.7, -1.9 at slow_cold; each P and N node within 0.2 mV of the other) | not met |
+| the same: power at typ | 160 uW | 96.6 uW: analog core 25.4, boundary cells 6.9, controller's kit cells 64.4 (own run) | met |
 | model agreement, SNDR at OSR 8 and 16, controller flow rows | | not built yet | open |
 
-The transfer bench also gives STF 0.7135, k 0.9669 and an LSB of 1.859 mV at the top plates at
-typ (0.7213, 0.9696, 1.864 mV at slow_cold; 0.7041, 0.9635, 1.852 mV at fast_hot), and a static
-offset of about 4.4 LSB, the same offset that the converter's codes and its loop equation carry.
-Scratch runs traced it to the drawn FIR network's routing, whose switching lines couple more to
-one half's capacitor nets than to the other's (Design notes, Layout); the fix is listed.
-The drawn FIDA's tau0 at code 15 is 6.5 ns after a 4.7 ns start delay at slow_cold, inside the
-60 ns of ph4. The two drawn blocks pass the kit's DRC and LVS in their own configurations
-(signoff/fida.toml and signoff/fir_network.toml), whose block bench simulates the two drawn cells
-alone, and the planted Cres1 unit on the wrong net fails LVS there. At the corners between the
-locked ones (Corners between the locked ones, `make crossed`) the trim range runs out at ss,
-1.08 V, 105 C and at ff, 1.32 V, -40 C, and HD3 misses at the fast and hot crossings; both are
-in the pending list.
+TR_NOTE The converter bench runs the controller's gate netlist in Icarus inside ngspice and keeps
+its boundary cells on transistors (Design notes, Converter bench); every analog leaf is on the
+kit's own model cards. Its options do not pass the convergence test yet (a decision flips in the
+ninth conversion at halved tolerances), so its figures are listed with that reason. The top
+plates' common mode at the strobes is 0.479 to 0.481 V at typ, 0.479 to 0.482 V at slow_cold and
+0.475 to 0.479 V at fast_hot. The converter takes 36, 38 and 27 minutes of CPU at typ, slow_cold
+and fast_hot.
 
-The whole converter stops on the kit's models because the kit's compiled PSP model takes the
-square root of a small negative number in some Newton iterations (Design notes, Converter bench).
-Its rows are therefore listed with a reason that starts with 'tool:', and `make convert-diagnostic`
-runs the same bench on a copy of the MOS cards with gate current, GIDL and impact ionisation off
-as their stand-in (Converter bench on diagnostic models). Those figures are not sign-off figures.
+The two drawn blocks pass the kit's DRC and LVS in their own configurations. The FIR array's
+switching lines are routed in mirrored order for the two halves, which took the offset after
+ph5 from about 9 mV to under 0.2 mV. The FIDA reservoir now spans 33 to 143 units through a
+static decoder of kit cells, so the trim reaches every corner that was run between the locked
+ones (Design notes, FIDA trim). HD3 at fast_hot is still set by the wiring inside the ph5
+bootstrap cells.
 
 Everything not met is in `signoff/pending` with its reason, and CI prints it. The simulator
-options of the coefficients, fida and transfer benches were chosen by the convergence runs
-recorded in Convergence of the precision benches.
+options of the coefficients and fida benches were chosen by the convergence runs recorded in
+Convergence of the precision benches; the transfer bench's pair was not repeated on the new
+reservoir (see the pending list).
 
 ## Set-up and use
 
