@@ -31,7 +31,7 @@ signoff/fir_network.toml ended SIGNOFF PASS, with the planted Cd and Cres1 fault
 signoff/nsadc.toml failed on two bench errors that later commits mend: the top-node C-V deck
 still drove four trim pins of the core (rerun at the three corners after the fix: 0.013 to
 0.066 fF), and the static transfer at typ and slow_cold reached the bench's 30-minute limit
-(it is now allowed an hour, and the two runs named below stand in). The FIDA and the FIR
+(it is now allowed an hour and a half, and the two runs named below stand in). The FIDA and the FIR
 network are simulated from their extracted layouts (capacitance only), every other leaf from its
 schematic with estimated wire loads. Worst corner unless a corner is named.
 
