@@ -31,7 +31,7 @@ signoff/fir_network.toml ended SIGNOFF PASS, with the planted Cd and Cres1 fault
 signoff/nsadc.toml failed on two bench errors that later commits mend: the top-node C-V deck
 still drove four trim pins of the core (rerun at the three corners after the fix: 0.013 to
 0.066 fF), and the static transfer at typ and slow_cold reached the bench's 30-minute limit
-(it is now allowed an hour and a half, and the two runs named below stand in). The FIDA and the FIR
+(it is now allowed an hour and a half; reruns at typ and slow_cold with signoff sim had not ended after 40 and 35 minutes of CPU when this was written, so the rows name the transfer runs of 2026-12-20 with the earlier FIDA). The FIDA and the FIR
 network are simulated from their extracted layouts (capacitance only), every other leaf from its
 schematic with estimated wire loads. Worst corner unless a corner is named.
 
@@ -50,9 +50,9 @@ schematic with estimated wire loads. Worst corner unless a corner is named.
 | comparator decision at 1 mV, top plates at 0.4753 V and 0.4817 V | 2 ns | 1.42 ns at slow_cold and 0.4753 V (1.37 at 0.4817 V; 0.80 typ, 0.60 fast_hot; signoff sim of the three corners after the levels were typed in) | met |
 | even part of the top-node capacitance over VCM ± 0.35 V (own row) | 9 fF | 0.066 fF (fast_hot, rerun after the fix) | met |
 | controller bench and reset test (Icarus, RTL and gate level) | 0 | 0 failures in 16,051 checks each, 0 unknown outputs | met |
-| static transfer through whole conversions, HD2 at -1 dBFS (own row) | -85 dBc | TR_HD2 | met |
-| static transfer through whole conversions, HD3 at -1 dBFS (own row) | -85 dBc | TR_HD3 | not met at fast_hot |
-| top-plate offset after ph5 with zero input (own row) | ±0.5 mV | TR_PH5 | met |
+| static transfer through whole conversions, HD2 at -1 dBFS (own row) | -85 dBc | -122.8 (fast_hot); -111.2 (typ) and -107.1 (slow_cold) in transfer runs of 2026-12-20 with the earlier FIDA | met at fast_hot, not re-measured at typ and slow_cold |
+| static transfer through whole conversions, HD3 at -1 dBFS (own row) | -85 dBc | -76.6 (fast_hot); -91.6 (typ) and -102.0 (slow_cold) in transfer runs of 2026-12-20 with the earlier FIDA | not met at fast_hot |
+| top-plate offset after ph5 with zero input (own row) | ±0.5 mV | -0.168 mV (fast_hot); -0.151 (typ) and -0.138 (slow_cold) in transfer runs of 2026-12-20 with the earlier FIDA | met at fast_hot, not re-measured at typ and slow_cold |
 | whole converter on the kit's models: track error at typ | 1 LSB | 0.68 LSB (0.74 slow_cold, 0.59 fast_hot) | met |
 | the same: largest residue | 1 LSB | 1.089 (typ), 0.634 (slow_cold), 0.886 (fast_hot) | not met at typ |
 | the same: start-up | 2 conversions | 9 (typ), 0 (slow_cold), 2 (fast_hot) | not met at typ |
@@ -61,7 +61,7 @@ schematic with estimated wire loads. Worst corner unless a corner is named.
 | the same: power at typ | 160 uW | 96.6 uW: analog core 25.4, boundary cells 6.9, controller's kit cells 64.4 (own run) | met |
 | model agreement, SNDR at OSR 8 and 16, controller flow rows | | not built yet | open |
 
-TR_NOTE The converter bench runs the controller's gate netlist in Icarus inside ngspice and keeps
+The converter bench runs the controller's gate netlist in Icarus inside ngspice and keeps
 its boundary cells on transistors (Design notes, Converter bench); every analog leaf is on the
 kit's own model cards. Its options do not pass the convergence test yet (a decision flips in the
 ninth conversion at halved tolerances), so its figures are listed with that reason. The top
