@@ -383,6 +383,22 @@ Simulation time of the block benches
   59 s to 37 s, so the coefficients and fida benches run at reltol 1e-3 (see Convergence of
   the precision benches). A breakpoint source that held 1 ns steps inside ph4 alone saved
   nothing, because edges and the truncation error set most time points.
+- The six-bit reservoir was first drawn as 143 separate MIM units of 7.3 um, and every bench
+  with the extracted FIDA became several times slower: the transfer bench at typ had not
+  ended after 40 minutes of CPU, against 11 to 13 minutes with the earlier reservoir, although the FIDA is idle in that bench. Each cap_cmim is a subcircuit
+  with a 55 mohm resistor in front of its capacitor, so every unit added a node with a time
+  constant of a few femtoseconds, and the timestep control paid for 143 of them. The first
+  three conversions of the transfer deck at typ took 698 s of CPU as drawn, 144 s with each
+  column's run of one net merged into one plate, and about as long with one plate for each
+  net (scratch copies of the deck from the clean-clone CI run of commit 4487672, one thread).
+- The reservoir is now drawn as 18 plates, one for each run of a net in the array's 13
+  columns of 11 units, each exactly that many units' area (7.3 um wide and 7.3 um a unit
+  long). The whole transfer bench at typ then took 14 minutes of CPU (signoff sim of
+  2026-12-21). The fida and coefficients benches, where the FIDA amplifies, were not slowed
+  by the separate units: 2.9 and 2.5 minutes of CPU at typ on an idle machine (convergence
+  runs of 2026-12-21), as before. The plates lose a little perimeter
+  against separate units, which moves the bank ratios by under 1 %, and the per-corner trim
+  takes that up: typ still chooses code 8.
 
 Converter bench
 ---------------
@@ -455,6 +471,18 @@ is made at typ only.
   the track error (0.59 LSB), the residue (0.88 LSB) and start-up (2), and missed the loop
   equation (0.72 LSB). The top plates sat 242 and 120 mV below VCM before the first counted
   ph5, and their common mode at the strobes was 0.475 to 0.479 V.
+- With the reservoir drawn as plates, the bench at slow_cold (trim code 11, reltol 1e-4)
+  stopped with 'timestep too small; cause unrecorded' at 801.18 ns, 1.2 ns into the strobe of
+  the seventh decision of the first counted conversion. A copy of the deck saved every
+  comparator node up to 801.17 ns: the latch nodes had fallen from 1.14 V to 0.66 and 0.62 V
+  and were just parting, and the inverters behind them had not yet moved. Nothing in the
+  circuit is out of place there, and the same stop came with a Newton limit of 50 iterations.
+  A run at reltol 8e-5 went through that instant. A run of the bench set that stops with
+  'timestep too small' is now repeated once at reltol 8e-5, and the bench prints the reltol
+  that it used and the stop that came before (signoff sim runs of 2026-12-21).
+- In the same series the bench at fast_hot (trim code 10) left a last residue of -1.07 LSB,
+  so start-up never ended inside the run. start-up now counts every conversion of such a run,
+  where the bench used to stop with an error and print no figure.
 
 Earlier findings, with the controller on transistors:
 

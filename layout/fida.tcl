@@ -204,9 +204,11 @@ exit_tie VDD caps [expr {$left + 0.4}] $tie_p
 set y [expr {$tie_p + 0.8}]
 
 # RESERVOIR AND TRIM BANK
-# Ca and the six bank bits are 143 units of 7.3 um in 13 columns of 11, filled column by
-# column from the bottom. Every top plate is RT on TopMetal1; each bottom plate drops to a
-# Metal3 line of its own net in its column.
+# Ca and the six bank bits are 143 units of 7.3 um, planned in 13 columns of 11 and filled
+# column by column from the bottom. Each run of one net in a column is a single plate of
+# that many units' area, because a cap_cmim is a subcircuit with its own 55 mohm node, and
+# 143 of them made every transient several times slower. Every top plate is RT on
+# TopMetal1; each bottom plate drops to a Metal3 line of its own net in its column.
 set fill {}
 foreach {net count} {RB 33 BK5 49 BK4 31 BK3 15 BK2 9 BK1 4 BK0 2} {
     lappend fill {*}[lrepeat $count $net]
@@ -215,28 +217,56 @@ set columns 13
 set rows_each 11
 set size 7.3
 set half [expr {$size / 2.0}]
-set unit [lay::device cap_cmim w $size l $size]
 set pitch [expr {$size + 2.2}]
 set y [lay::channel caps [expr {$y + 0.3}] 12]
 set left 0.0
 set bottom [expr {$y + 12.0}]
+set plates {}
 for {set column 0} {$column < $columns} {incr column} {
     set plan [lrange $fill [expr {$column * $rows_each}] [expr {($column + 1) * $rows_each - 1}]]
     set nets [lsort -unique $plan]
     set cx [expr {$left + $half + 0.6 + $column * $pitch}]
-    for {set row 0} {$row < $rows_each} {incr row} {
-        set cy [expr {$bottom + $half + 0.6 + $row * $pitch}]
-        lay::place $unit $cx $cy
-        set lx [expr {$cx - $half + 0.3 + 0.6 * [lsearch $nets [lindex $plan $row]]}]
-        set ly [expr {$cy - $half - 0.3}]
+    set row 0
+    set previous {}
+    while {$row < [llength $plan]} {
+        set net [lindex $plan $row]
+        set count 1
+        while {[lindex $plan [expr {$row + $count}]] eq $net} {
+            incr count
+        }
+        set length [expr {$count * $size}]
+        set low [expr {$bottom + 0.6 + $row * $pitch}]
+        lay::place [lay::device cap_cmim w $size l $length] $cx [expr {$low + $length / 2.0}]
+        set lx [expr {$cx - $half + 0.3 + 0.6 * [lsearch $nets $net]}]
+        set ly [expr {$low - 0.3}]
         lay::via via4 $lx $ly
         lay::via via3 $lx $ly
-        lay::terminal [lindex $plan $row] caps $lx $ly m3
-        if {$column < $columns - 1} {
-            lay::rect m6 [expr {$cx + $half - 0.2}] [expr {$cy - 1.0}] [expr {$cx + $pitch - $half + 0.2}] [expr {$cy + 1.0}]
+        lay::terminal $net caps $lx $ly m3
+        if {$previous ne {}} {
+            lay::rect m6 [expr {$cx - 1.0}] [expr {$previous - 0.2}] [expr {$cx + 1.0}] [expr {$low + 0.2}]
         }
-        if {$row < $rows_each - 1} {
-            lay::rect m6 [expr {$cx - 1.0}] [expr {$cy + $half - 0.2}] [expr {$cx + 1.0}] [expr {$cy + $pitch - $half + 0.2}]
+        set previous [expr {$low + $length}]
+        dict set plates $column $row [list $low [expr {$low + $length}]]
+        incr row $count
+    }
+}
+
+# Neighbouring columns are strapped on every row where both plates span the strap.
+proc spans {plates column y} {
+    dict for {row extent} [dict get $plates $column] {
+        lassign $extent low high
+        if {$low <= $y - 1.0 && $high >= $y + 1.0} {
+            return 1
+        }
+    }
+    return 0
+}
+for {set column 0} {$column < $columns - 1} {incr column} {
+    set cx [expr {$left + $half + 0.6 + $column * $pitch}]
+    for {set row 0} {$row < $rows_each} {incr row} {
+        set cy [expr {$bottom + $half + 0.6 + $row * $pitch}]
+        if {[spans $plates $column $cy] && [spans $plates [expr {$column + 1}] $cy]} {
+            lay::rect m6 [expr {$cx + $half - 0.2}] [expr {$cy - 1.0}] [expr {$cx + $pitch - $half + 0.2}] [expr {$cy + 1.0}]
         }
     }
 }

@@ -340,13 +340,14 @@ BETA1_GUESS = 0.1166
 BETA2_GAMMA_GUESS = 0.0584
 
 
-def trim_search(gain_run=None, taps_run=None) -> dict:
+def trim_search(gain_run=None, taps_run=None, use_prior=False) -> dict:
     """Trim code of this corner and sample, chosen on the transistors.
 
-    Gain runs at codes 0 and 15 give the gain curve; residue runs give the taps at the
-    codes that the search visits (trim.search). The result also carries the gain runs
-    ("gains" by code) and the residue runs ("taps" by code). GAIN_RUN and TAPS_RUN replace
-    measure_gain and measure_coefficients for another deck of the same blocks.
+    Gain runs at codes 0 and 15 give the gain curve, or with USE_PRIOR the prior gain curve
+    through the residue runs does; residue runs give the taps at the codes that the search
+    visits (trim.search). The result also carries the gain runs ("gains" by code) and the
+    residue runs ("taps" by code). GAIN_RUN and TAPS_RUN replace measure_gain and
+    measure_coefficients for another deck of the same blocks.
     """
     gain_run = gain_run or measure_gain
     taps_run = taps_run or measure_coefficients
@@ -360,14 +361,15 @@ def trim_search(gain_run=None, taps_run=None) -> dict:
         taps = taps_run(code)
         return taps["gain"], taps["g_beta1"], taps["g_beta2_gamma"]
 
-    result = trim.search(gain_at, taps_at, BETA1_GUESS, BETA2_GAMMA_GUESS)
+    result = trim.search(gain_at, taps_at, BETA1_GUESS, BETA2_GAMMA_GUESS, use_prior)
     result["gains"] = gains
     return result
 
 
 def main() -> int:
     try:
-        chosen = trim_search()
+        # G at the ends is not printed here, so the search runs on the prior gain curve
+        chosen = trim_search(use_prior=True)
     except (sim.SimulationError, ValueError, RuntimeError) as error:
         print(f"coefficients bench failed: {error}", file=sys.stderr)
         return 1
@@ -376,6 +378,7 @@ def main() -> int:
     print(f"g_beta1 = {chosen['g_beta1']:.5f}")
     print(f"g_beta2_gamma = {chosen['g_beta2_gamma']:.5f}")
     print(f"tap_runs = {len(chosen['taps'])}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
     return 0
 
 

@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -128,6 +129,9 @@ def table(out: Path) -> None:
             lines += ["Not run.", ""]
             continue
         own = json.loads(path.read_text())
+        dates = sorted({time.strftime("%Y-%m-%d", time.gmtime(stored.stat().st_mtime))
+                        for stored in STORE.glob(f"{bench}-*.json")})
+        lines += [f"Stored runs of {', '.join(dates)}.", ""]
         for setting in names[1:]:
             other_path = STORE / f"{bench}-{setting}.json"
             if not other_path.is_file():

@@ -60,15 +60,17 @@ def residue_max(residues_v, lsb: float) -> float:
 
 
 def startup_conversions(residues_v, lsb: float, limit: float = RESIDUE_LIMIT_LSB) -> int:
-    """Conversions after reset release before every later residue stays within LIMIT."""
+    """Conversions after reset release before every later residue stays within LIMIT.
+
+    A run whose last residue is still above LIMIT never settled, and gets all its
+    conversions.
+    """
     residues = np.abs(np.asarray(residues_v, dtype=float)) / lsb
-    if residues.size == 0:
-        raise ValueError("no residues")
+    if residues.size == 0 or not np.all(np.isfinite(residues)):
+        raise ValueError("no residues, or a non-finite one")
     bad = np.nonzero(residues > limit)[0]
     if bad.size == 0:
         return 0
-    if bad[-1] == residues.size - 1:
-        raise ValueError("the last conversion still leaves a residue above the limit")
     return int(bad[-1] + 1)
 
 

@@ -1,7 +1,6 @@
 """Whole converter: analog core on transistors, controller as Icarus logic with its boundary cells on transistors."""
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -51,6 +50,11 @@ OPTION_SETS = {
     "reference": "method=gear reltol=5e-5 vntol=5e-7 klu",
 }
 OPTIONS_VARIABLE = "NSADC_CONVERT_OPTIONS"
+# Newton can diverge on the kit's compiled PSP model as the comparator's latch and output
+# stage switch together: at slow_cold the bench set stopped with 'timestep too small' 1.2 ns
+# into a strobe, and a run at reltol 8e-5 went through. Such a run of the bench set is
+# repeated once at this tighter set, and the bench prints the set that it used.
+FALLBACK_OPTIONS = "method=gear reltol=8e-5 klu"
 # ngspice drops trtol to 1 for any XSPICE device, which would tighten the truncation error of
 # the whole analog core sevenfold; the bridges need no such care, so trtol stays at its default.
 TRTOL = 7
@@ -75,11 +79,29 @@ CLEARED_PAIRS = {"top": ("topp", "topn"), "cres1": ("cres1p", "cres1n"), "cres2"
                  "cd": ("cdp", "cdn")}
 
 
-def options() -> str:
+def option_sets() -> list:
+    """Option sets to try in turn: the chosen set, then the fallback for the bench set."""
     name = os.environ.get(OPTIONS_VARIABLE, "bench")
     if name not in OPTION_SETS:
         raise KeyError(f"{OPTIONS_VARIABLE}={name!r} names no option set")
-    return ".options " + OPTION_SETS[name]
+    return [OPTION_SETS[name]] + ([FALLBACK_OPTIONS] if name == "bench" else [])
+
+
+def run_converter(corner: dict, code: int, controller: str, top_level: str) -> tuple:
+    """Output of the converter deck and the option set it ran at, after the stops that
+    came before it."""
+    stops = []
+    sets = option_sets()
+    for number, option_set in enumerate(sets):
+        try:
+            output = sim.run(deck(corner, code, controller, top_level, option_set), "convert", DECK_TIMEOUT_S)
+        except sim.SimulationError as error:
+            if number == len(sets) - 1 or "timestep too small" not in str(error).lower():
+                raise
+            stops.append(f"{option_set}: {error}")
+            continue
+        return output, option_set, stops
+    raise sim.SimulationError("no option set to run")
 
 
 PROBES = (["v(inp)", "v(inn)", "v(vdd)", "v(vref)", "v(vcm)", "v(x1.cmpclk)", "v(x1.ph5)",
@@ -126,7 +148,7 @@ def sources(vdd: float, vref: float) -> list:
     ]
 
 
-def deck(corner: dict, code: int, controller: str, top_level: str) -> str:
+def deck(corner: dict, code: int, controller: str, top_level: str, option_set: str) -> str:
     vdd, vref = corner["vdd"], corner["vref"]
     start, end = input_ramp(corner["name"])
     trim = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
@@ -162,7 +184,7 @@ def deck(corner: dict, code: int, controller: str, top_level: str) -> str:
     lines += [f"cdout{bit} dout{bit} 0 10f" for bit in range(10, -1, -1)]
     lines += [
         "",
-        options(),
+        f".options {option_set}",
         ".save " + " ".join(PROBES),
         f".tran 1n {STOP_NS}n uic",
         ".control",
@@ -398,26 +420,23 @@ def controller_netlist() -> str:
     raise sim.SimulationError(f"the bench's netlist holds no {cosim.gates.MODULE}")
 
 
-def cpu_seconds() -> float:
-    """CPU time of every simulator and compiler run of this bench so far."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main() -> int:
     corner = sim.corner()
     folder = sim.workdir()
     built = cosim.build(folder, corner["vdd"], sim.environment("PDK_ROOT"))
-    chosen = coefficients_bench.trim_search()
+    chosen = coefficients_bench.trim_search(use_prior=True)
     transfer = coefficients_bench.measure_transfer(chosen["code"])
     top_level = (sim.ROOT / "spice" / "nsadc.spice").read_text()
-    runs = {"convert": deck(corner, chosen["code"], built["spice"], top_level)}
-    if corner["name"] in POWER_CORNERS:
-        split = cosim.split_supply(controller_netlist(), cosim.boundary_instances(built["module"], built["parts"]))
-        runs["controller"] = controller_deck(corner, split)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(sim.run, text, name, DECK_TIMEOUT_S) for name, text in runs.items()}
-        outputs = {name: future.result() for name, future in futures.items()}
+        converter = pool.submit(run_converter, corner, chosen["code"], built["spice"], top_level)
+        alone = None
+        if corner["name"] in POWER_CORNERS:
+            split = cosim.split_supply(controller_netlist(), cosim.boundary_instances(built["module"], built["parts"]))
+            alone = pool.submit(sim.run, controller_deck(corner, split), "controller", DECK_TIMEOUT_S)
+        converter_output, option_set, stops = converter.result()
+        outputs = {"convert": converter_output}
+        if alone is not None:
+            outputs["controller"] = alone.result()
 
     time, columns = read_table(folder / "convert.dat")
     result = measure(columns, time, corner["vdd"], transfer["stf"], transfer["lsb_v"],
@@ -430,7 +449,12 @@ def main() -> int:
         for line in output.splitlines():
             if line.startswith(("Total elapsed time", "Total analysis time")):
                 print(f"{name}: {line.strip()}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    reltol = re.search(r"reltol=(\S+)", option_set)
+    print(f"convert_reltol = {reltol.group(1) if reltol else '0.001'}")
+    print(f"fallback_runs = {len(stops)}")
+    for stop in stops:
+        print(f"Fallback after a stop at {stop}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
     print(f"trim_code = {chosen['code']}")
     print(f"stf = {transfer['stf']:.5f}")
     print(f"lsb_mv = {lsb * 1e3:.5f}")

@@ -30,6 +30,7 @@ def main() -> int:
     print(f"gain_code15 = {gains[15]['gain']:.4f}")
     print(f"tau0_ns_code15 = {gains[15]['tau0_ns']:.3f}")
     print(f"delay_ns_code15 = {gains[15]['delay_ns']:.3f}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
     return 0
 
 

@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -61,14 +62,23 @@ def run(deck: str, name: str, timeout_s: int = 3000) -> str:
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name}: ngspice timed out after {timeout_s} s") from error
     log.write_text(done.stdout + "\n" + done.stderr)
+    # a stop is named before the exit status, so that a caller can tell it from a crash
+    for line in (done.stdout + done.stderr).splitlines():
+        if "timestep too small" in line.lower():
+            raise SimulationError(f"{name}: {line.strip()}; see {log}")
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {done.returncode}; see {log}")
     for line in (done.stdout + done.stderr).splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "simulation interrupted" in lowered \
-                or "timestep too small" in lowered:
+        if lowered.startswith("error") or "simulation interrupted" in lowered:
             raise SimulationError(f"{name}: {line.strip()}; see {log}")
     return done.stdout
+
+
+def cpu_seconds() -> float:
+    """CPU time of every simulator and compiler run of this bench so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def figures(output: str, names) -> dict:

@@ -187,6 +187,7 @@ def main() -> int:
     print(f"cubic_uv = {cubic_uv:.2f}")
     print(f"hd2_dbc = {hd2:.1f}")
     print(f"hd3_dbc = {hd3:.1f}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
     return 0
 
 

@@ -81,8 +81,11 @@ def test_residue_and_startup():
     assert convert.residue_max(residues[2:], LSB) == pytest.approx(0.4)
     assert convert.startup_conversions(residues, LSB) == 2
     assert convert.startup_conversions(residues[::-1][:3], LSB) == 0
+    assert convert.startup_conversions(residues[::-1], LSB) == 5
     with pytest.raises(ValueError):
-        convert.startup_conversions(residues[::-1], LSB)
+        convert.startup_conversions([], LSB)
+    with pytest.raises(ValueError):
+        convert.startup_conversions([0.1 * LSB, float("nan")], LSB)
 
 
 def test_loop_error_known_answer_and_swapped_feedback():
@@ -379,3 +382,47 @@ def test_controller_netlist_follows_the_include(tmp_path, monkeypatch):
     netlist.write_text(".subckt cdac A B\n.ends cdac\n")
     with pytest.raises(convert_bench.sim.SimulationError):
         convert_bench.controller_netlist()
+
+
+def fake_runs(monkeypatch, results):
+    """sim.run answers each converter run in turn: text for an output, an error to raise."""
+    seen = []
+
+    def run(text, name, timeout_s):
+        seen.append(text)
+        answer = results[len(seen) - 1]
+        if isinstance(answer, Exception):
+            raise answer
+        return answer
+
+    monkeypatch.setattr(convert_bench.sim, "run", run)
+    monkeypatch.setattr(convert_bench, "deck", lambda corner, code, logic, top, option_set: option_set)
+    return seen
+
+
+def test_a_stop_of_the_bench_set_is_run_again_at_the_fallback(monkeypatch):
+    monkeypatch.delenv(convert_bench.OPTIONS_VARIABLE, raising=False)
+    stop = convert_bench.sim.SimulationError("convert: doAnalyses: TRAN:  Timestep too small; time = 8.0118e-07")
+    seen = fake_runs(monkeypatch, [stop, "done"])
+    output, option_set, stops = convert_bench.run_converter({}, 8, "", "")
+    assert output == "done" and option_set == convert_bench.FALLBACK_OPTIONS
+    assert seen == [convert_bench.OPTION_SETS["bench"], convert_bench.FALLBACK_OPTIONS]
+    assert len(stops) == 1 and "8.0118e-07" in stops[0]
+
+
+def test_other_failures_and_a_second_stop_are_errors(monkeypatch):
+    monkeypatch.delenv(convert_bench.OPTIONS_VARIABLE, raising=False)
+    fake_runs(monkeypatch, [convert_bench.sim.SimulationError("convert: ngspice exited 1")])
+    with pytest.raises(convert_bench.sim.SimulationError):
+        convert_bench.run_converter({}, 8, "", "")
+    stop = convert_bench.sim.SimulationError("convert: timestep too small")
+    fake_runs(monkeypatch, [stop, stop])
+    with pytest.raises(convert_bench.sim.SimulationError):
+        convert_bench.run_converter({}, 8, "", "")
+
+
+def test_the_reference_set_has_no_fallback(monkeypatch):
+    monkeypatch.setenv(convert_bench.OPTIONS_VARIABLE, "reference")
+    fake_runs(monkeypatch, [convert_bench.sim.SimulationError("convert: timestep too small")])
+    with pytest.raises(convert_bench.sim.SimulationError):
+        convert_bench.run_converter({}, 8, "", "")

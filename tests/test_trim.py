@@ -158,3 +158,50 @@ def test_bank_rejects_codes_outside_the_trim(bad):
         trim.bank_bits(bad)
     with pytest.raises(ValueError):
         trim.reservoir_units(bad)
+
+
+def prior_shaped(scale=1.0, tilt=0.0, beta1=0.1166, beta2_gamma=0.0584):
+    """Tap runs of a FIDA whose G is the prior curve, scaled and tilted on log G."""
+    calls = []
+
+    def gain(code):
+        return scale * trim.prior_curve({})(code) * math.exp(tilt * code)
+
+    def measure_taps(code):
+        calls.append(code)
+        return gain(code), gain(code) * beta1, gain(code) * beta2_gamma
+
+    def brute_force():
+        return min(trim.CODES, key=lambda code: trim.worst_error(gain(code) * beta1, gain(code) * beta2_gamma))
+
+    return measure_taps, calls, brute_force
+
+
+def test_prior_curve_is_the_prior_scaled_and_tilted_through_the_points():
+    prior = trim.prior_curve({})
+    for code, gain in trim.PRIOR_GAINS.items():
+        assert prior(code) == pytest.approx(gain)
+    scaled = trim.prior_curve({8: 2 * trim.PRIOR_GAINS[8]})
+    assert scaled(3) == pytest.approx(2 * prior(3))
+    tilted = trim.prior_curve({4: 17.0, 12: 19.0})
+    assert tilted(4) == pytest.approx(17.0) and tilted(12) == pytest.approx(19.0)
+
+
+@pytest.mark.parametrize("points", [{4: math.nan}, {4: -1.0}, {4: "x"}])
+def test_prior_curve_rejects_bad_points(points):
+    with pytest.raises(ValueError):
+        trim.prior_curve(points)
+
+
+@pytest.mark.parametrize("scale", [0.8, 0.9, 1.0, 1.1, 1.25])
+@pytest.mark.parametrize("tilt", [0.0, 0.005, -0.005])
+def test_search_on_the_prior_makes_no_gain_run_and_finds_the_code(scale, tilt):
+    measure_taps, calls, brute_force = prior_shaped(scale, tilt)
+
+    def measure_gain(code):
+        raise AssertionError("no gain run with the prior")
+
+    result = trim.search(measure_gain, measure_taps, 0.1166, 0.0584, use_prior=True)
+    assert result["code"] == brute_force()
+    assert result["end_gains"] == {}
+    assert 1 <= len(calls) <= trim.MAX_TAP_RUNS

@@ -198,13 +198,13 @@ C {devices/lab_pin.sym} 540 3120 0 1 {name=l130 sig_type=std_logic lab=AB2}
 C {devices/lab_pin.sym} 580 3150 0 0 {name=l131 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 3120 0 0 {name=l132 sig_type=std_logic lab=VSS}
 T {RESERVOIR} 0 3380 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3640 0 0 {name=CA[32:0] model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 3610 0 0 {name=l133 sig_type=std_logic lab=RT}
-C {devices/lab_pin.sym} 0 3670 0 0 {name=l134 sig_type=std_logic lab=RB}
-T {Ca: 33 units of 7.3 x 7.3 um (81 fF each). The reservoir of code 0 is then 2.7 pF, small enough for G*beta1 at ff, 1.32 V, -40 C. Ca and every bank bit are separate units of one size, so their ratios hold with the perimeter} 40 3680 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 560 3640 0 0 {name=CB0[1:0] model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 3610 0 0 {name=l135 sig_type=std_logic lab=RT}
-C {devices/lab_pin.sym} 560 3670 0 0 {name=l136 sig_type=std_logic lab=BK0}
+C {sg13g2_pr/cap_cmim.sym} 0 3640 0 0 {name=CA[2:0] model=cap_cmim w=7.3u l=80.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 3610 0 0 {name=lp1t sig_type=std_logic lab=RT}
+C {devices/lab_pin.sym} 0 3670 0 0 {name=lp1b sig_type=std_logic lab=RB}
+T {Ca: 33 units of 7.3 x 7.3 um (81 fF each), drawn as three plates of eleven. The reservoir of code 0 is then 2.7 pF, small enough for G*beta1 at ff, 1.32 V, -40 C. Every plate is a whole number of units, one for each run of a net in the drawn array, because each cap_cmim adds a stiff 55 mohm node that slows every transient. The plates lose a little perimeter against separate units, which the per-corner trim takes up} 40 3680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 560 3640 0 0 {name=CB0 model=cap_cmim w=7.3u l=14.6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 3610 0 0 {name=lp2t sig_type=std_logic lab=RT}
+C {devices/lab_pin.sym} 560 3670 0 0 {name=lp2b sig_type=std_logic lab=BK0}
 T {Cb bit 0: 2 units, the finest step. Near 33 units G rises as about the 0.45 power of the reservoir, so 2 units (6 %) move G by 2.5 %} 600 3680 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 3640 0 0 {name=Mtn0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 3610 0 0 {name=l137 sig_type=std_logic lab=BK0}
@@ -218,9 +218,9 @@ C {devices/lab_pin.sym} 1660 3640 0 1 {name=l142 sig_type=std_logic lab=BANK0}
 C {devices/lab_pin.sym} 1700 3670 0 0 {name=l143 sig_type=std_logic lab=BK0}
 C {devices/lab_pin.sym} 1700 3640 0 0 {name=l144 sig_type=std_logic lab=VDD}
 T {Mtp0 to Mtp5, minimum size: an unused bit has both plates on RT, holds no charge and loads RT only with its bottom-plate parasitic} 1720 3680 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=CB1[3:0] model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 3870 0 0 {name=l145 sig_type=std_logic lab=RT}
-C {devices/lab_pin.sym} 0 3930 0 0 {name=l146 sig_type=std_logic lab=BK1}
+C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=CB1 model=cap_cmim w=7.3u l=29.2u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 3870 0 0 {name=lp3t sig_type=std_logic lab=RT}
+C {devices/lab_pin.sym} 0 3930 0 0 {name=lp3b sig_type=std_logic lab=BK1}
 T {Cb bit 1: 4 units, with bit 0 the 2-unit steps of codes 1 to 3} 40 3940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 3900 0 0 {name=Mtn1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 3870 0 0 {name=l147 sig_type=std_logic lab=BK1}
@@ -232,9 +232,12 @@ C {devices/lab_pin.sym} 1140 3870 0 0 {name=l151 sig_type=std_logic lab=RT}
 C {devices/lab_pin.sym} 1100 3900 0 1 {name=l152 sig_type=std_logic lab=BANK1}
 C {devices/lab_pin.sym} 1140 3930 0 0 {name=l153 sig_type=std_logic lab=BK1}
 C {devices/lab_pin.sym} 1140 3900 0 0 {name=l154 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1680 3900 0 0 {name=CB2[8:0] model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 3870 0 0 {name=l155 sig_type=std_logic lab=RT}
-C {devices/lab_pin.sym} 1680 3930 0 0 {name=l156 sig_type=std_logic lab=BK2}
+C {sg13g2_pr/cap_cmim.sym} 1680 3900 0 0 {name=CB2A model=cap_cmim w=7.3u l=29.2u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 3870 0 0 {name=lp4t sig_type=std_logic lab=RT}
+C {devices/lab_pin.sym} 1680 3930 0 0 {name=lp4b sig_type=std_logic lab=BK2}
+C {sg13g2_pr/cap_cmim.sym} 1880 3900 0 0 {name=CB2B model=cap_cmim w=7.3u l=36.5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 3870 0 0 {name=lp5t sig_type=std_logic lab=RT}
+C {devices/lab_pin.sym} 1880 3930 0 0 {name=lp5b sig_type=std_logic lab=BK2}
 T {Cb bit 2: 9 units, with bits 0 and 1 the 2-unit steps of codes 4 to 6} 1720 3940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4160 0 0 {name=Mtn2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 4130 0 0 {name=l157 sig_type=std_logic lab=BK2}
@@ -246,9 +249,12 @@ C {devices/lab_pin.sym} 580 4130 0 0 {name=l161 sig_type=std_logic lab=RT}
 C {devices/lab_pin.sym} 540 4160 0 1 {name=l162 sig_type=std_logic lab=BANK2}
 C {devices/lab_pin.sym} 580 4190 0 0 {name=l163 sig_type=std_logic lab=BK2}
 C {devices/lab_pin.sym} 580 4160 0 0 {name=l164 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1120 4160 0 0 {name=CB3[14:0] model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 4130 0 0 {name=l165 sig_type=std_logic lab=RT}
-C {devices/lab_pin.sym} 1120 4190 0 0 {name=l166 sig_type=std_logic lab=BK3}
+C {sg13g2_pr/cap_cmim.sym} 1120 4160 0 0 {name=CB3A model=cap_cmim w=7.3u l=58.4u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 4130 0 0 {name=lp6t sig_type=std_logic lab=RT}
+C {devices/lab_pin.sym} 1120 4190 0 0 {name=lp6b sig_type=std_logic lab=BK3}
+C {sg13g2_pr/cap_cmim.sym} 1320 4160 0 0 {name=CB3B model=cap_cmim w=7.3u l=51.1u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 4130 0 0 {name=lp7t sig_type=std_logic lab=RT}
+C {devices/lab_pin.sym} 1320 4190 0 0 {name=lp7b sig_type=std_logic lab=BK3}
 T {Cb bit 3: 15 units, alone at code 7 and with the smaller bits at codes 8 and 9} 1160 4200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4160 0 0 {name=Mtn3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 4130 0 0 {name=l167 sig_type=std_logic lab=BK3}
@@ -260,9 +266,15 @@ C {devices/lab_pin.sym} 20 4390 0 0 {name=l171 sig_type=std_logic lab=RT}
 C {devices/lab_pin.sym} -20 4420 0 1 {name=l172 sig_type=std_logic lab=BANK3}
 C {devices/lab_pin.sym} 20 4450 0 0 {name=l173 sig_type=std_logic lab=BK3}
 C {devices/lab_pin.sym} 20 4420 0 0 {name=l174 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 560 4420 0 0 {name=CB4[30:0] model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 4390 0 0 {name=l175 sig_type=std_logic lab=RT}
-C {devices/lab_pin.sym} 560 4450 0 0 {name=l176 sig_type=std_logic lab=BK4}
+C {sg13g2_pr/cap_cmim.sym} 560 4420 0 0 {name=CB4A model=cap_cmim w=7.3u l=43.8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 4390 0 0 {name=lp8t sig_type=std_logic lab=RT}
+C {devices/lab_pin.sym} 560 4450 0 0 {name=lp8b sig_type=std_logic lab=BK4}
+C {sg13g2_pr/cap_cmim.sym} 760 4420 0 0 {name=CB4B[1:0] model=cap_cmim w=7.3u l=80.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 4390 0 0 {name=lp9t sig_type=std_logic lab=RT}
+C {devices/lab_pin.sym} 760 4450 0 0 {name=lp9b sig_type=std_logic lab=BK4}
+C {sg13g2_pr/cap_cmim.sym} 960 4420 0 0 {name=CB4C model=cap_cmim w=7.3u l=21.9u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 4390 0 0 {name=lp10t sig_type=std_logic lab=RT}
+C {devices/lab_pin.sym} 960 4450 0 0 {name=lp10b sig_type=std_logic lab=BK4}
 T {Cb bit 4: 31 units, for codes 10, 11 and 14} 600 4460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 4420 0 0 {name=Mtn4 l=0.13u w=4.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 4390 0 0 {name=l177 sig_type=std_logic lab=BK4}
@@ -274,9 +286,12 @@ C {devices/lab_pin.sym} 1700 4390 0 0 {name=l181 sig_type=std_logic lab=RT}
 C {devices/lab_pin.sym} 1660 4420 0 1 {name=l182 sig_type=std_logic lab=BANK4}
 C {devices/lab_pin.sym} 1700 4450 0 0 {name=l183 sig_type=std_logic lab=BK4}
 C {devices/lab_pin.sym} 1700 4420 0 0 {name=l184 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 0 4680 0 0 {name=CB5[48:0] model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 4650 0 0 {name=l185 sig_type=std_logic lab=RT}
-C {devices/lab_pin.sym} 0 4710 0 0 {name=l186 sig_type=std_logic lab=BK5}
+C {sg13g2_pr/cap_cmim.sym} 0 4680 0 0 {name=CB5A[3:0] model=cap_cmim w=7.3u l=80.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 4650 0 0 {name=lp11t sig_type=std_logic lab=RT}
+C {devices/lab_pin.sym} 0 4710 0 0 {name=lp11b sig_type=std_logic lab=BK5}
+C {sg13g2_pr/cap_cmim.sym} 200 4680 0 0 {name=CB5B model=cap_cmim w=7.3u l=36.5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 4650 0 0 {name=lp12t sig_type=std_logic lab=RT}
+C {devices/lab_pin.sym} 200 4710 0 0 {name=lp12b sig_type=std_logic lab=BK5}
 T {Cb bit 5: 49 units, alone at code 12 and in codes 13 to 15. With every bit in, the reservoir is 143 units (11.6 pF), enough for G*beta2*gamma at ss, 1.08 V, 105 C} 40 4720 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 4680 0 0 {name=Mtn5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 4650 0 0 {name=l187 sig_type=std_logic lab=BK5}
