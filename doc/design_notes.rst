@@ -500,6 +500,91 @@ Earlier findings, with the controller on transistors:
   8 of 10 conversions, because the loop carries every small difference of a residue into the
   next decisions.
 
+Clearing the FIR before the first counted ph5
+---------------------------------------------
+
+- The FIR nodes come out of reset near ground, because every phase is held off through the
+  supply ramp. The clearing pass closes ph1 in slot 4 and ph3 in slot 7.5, in the order of a
+  conversion, so Cd is released first and floats while ph3 lifts Cres1 and Cres2 by 0.48 V
+  onto VCM. The channel under the array couples 22 fF of Cres2 wiring and 1.6 fF of Cres1
+  wiring onto each Cd node, and both Cd nodes rose by 23.4 mV at that edge (typ). The
+  signoff sim of 2026-12-21 shows only 0.2 to 0.7 mV at the same edge in every later
+  conversion, so this is a fault of the reset sequence.
+- The rest of the distance is the same in every conversion of that run:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Edge
+       - Cd
+       - Cres1
+       - Cres2
+     * - ph1 opens (slot 5)
+       - -2.31 mV
+       - -0.31 mV
+       - -0.21 mV
+     * - ph3 opens (slot 9)
+       - -0.40 mV
+       - -2.56 mV
+       - -2.28 mV
+     * - top switch closes in the next conversion
+       - +0.18 mV
+       - +0.11 mV
+       - +0.02 mV
+     * - SAMPLE falls (slot 2.5)
+       - -1.74 mV
+       - -1.04 mV
+       - -0.18 mV
+
+  The switch steps are the channel charge and overlap of the 1 um switches, whose boosted
+  gates fall in about 0.5 ns. When SAMPLE falls, the bootstrap kick (see Sampling) takes the
+  top plates' common mode 150 mV down, and 5.6 fF of wiring from TOPP and TOPN onto each Cd
+  node and 3 fF onto each Cres1 node carry it over before ph5. The P and N nodes move
+  together, so the differential part stays under 0.2 mV.
+- Two clearing passes remove the reset fault, tried in scratch and not yet in the design (it
+  changes the controller and every converter run). The second pass clears Cd again after Cres1 and Cres2 sit on VCM,
+  and its own ph3 moves them by only 2.5 mV. The phases still pulse in their own slots, so
+  the timing table and the logic bench are unchanged apart from CLEARING_CONVERSIONS = 2.
+  The first counted conversion starts 400 ns later. Scratch runs of the converter deck from
+  the signoff run, stopped after the first counted ph5 (gear, reltol 1e-4, KLU, xtrtol 7):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - one pass (typ)
+       - two passes (typ)
+       - two passes (fast_hot, code 10)
+     * - top plates (slot 1.95)
+       - +0.04 mV
+       - +0.04 mV
+       - +0.02 mV
+     * - Cd
+       - +19.2 mV
+       - -3.67 mV
+       - -8.16 mV
+     * - Cres1
+       - -3.51 mV
+       - -3.38 mV
+       - -6.69 mV
+     * - Cres2
+       - -2.45 mV
+       - -2.43 mV
+       - -3.03 mV
+
+  The row's 1 mV is still missed, so the row stays listed with these three attempts. At fast_hot Cres1 and Cd also lose about 2 mV by leakage
+  while they float from slot 9 to the next ph5.
+- Two changes to the gate booster did not help. A weak pull-down (Mpull 0.3/1 um, gate
+  falling over about 3 ns) doubled the steps (Cd -6.2 mV, Cres1 -6.0 mV), because
+  the booster pulls its bottom plate down while Mlift still joins it to VCM, and VCM fell by
+  5.6 mV while the switches were still closed. Releasing the bottom plate only after the gate
+  has fallen, with a NOR of ON and GATE on Mbot, removes that 2.5 mV dip on VCM but moves each
+  node by only 0.2 to 0.3 mV (Cd -3.45 mV, Cres1 -3.13 mV, Cres2 -2.18 mV with two passes).
+- The remaining 2 to 3.5 mV comes from the switch steps above and the kick on the top
+  plates, which every conversion carries. Meeting 1 mV needs compensated switches (dummies
+  driven only after the gate has fallen) on the Cd, Cres1 and Cres2 switches and a smaller
+  kick, or less wiring between the top plates and the Cd and Cres1 nets. Not changed yet.
+
 Netlisting
 ----------
 

@@ -87,18 +87,27 @@ def option_sets() -> list:
     return [OPTION_SETS[name]] + ([FALLBACK_OPTIONS] if name == "bench" else [])
 
 
+def stop_time_ns(message: str) -> float:
+    """Instant (ns) of a 'timestep too small' stop, from ngspice's message."""
+    found = re.search(r"time\s*=\s*([-+0-9.eE]+)", message)
+    if not found:
+        raise sim.SimulationError(f"no stop instant in {message!r}")
+    return float(found.group(1)) * 1e9
+
+
 def run_converter(corner: dict, code: int, controller: str, top_level: str) -> tuple:
-    """Output of the converter deck and the option set it ran at, after the stops that
-    came before it."""
+    """Output of the converter deck, the option set it ran at, and the stop instants (ns) of
+    the runs before it. Each run keeps its own log: convert, then convert_fallback."""
     stops = []
     sets = option_sets()
     for number, option_set in enumerate(sets):
+        name = "convert" if number == 0 else "convert_fallback"
         try:
-            output = sim.run(deck(corner, code, controller, top_level, option_set), "convert", DECK_TIMEOUT_S)
+            output = sim.run(deck(corner, code, controller, top_level, option_set), name, DECK_TIMEOUT_S)
         except sim.SimulationError as error:
             if number == len(sets) - 1 or "timestep too small" not in str(error).lower():
                 raise
-            stops.append(f"{option_set}: {error}")
+            stops.append(stop_time_ns(str(error)))
             continue
         return output, option_set, stops
     raise sim.SimulationError("no option set to run")
@@ -451,9 +460,10 @@ def main() -> int:
                 print(f"{name}: {line.strip()}")
     reltol = re.search(r"reltol=(\S+)", option_set)
     print(f"convert_reltol = {reltol.group(1) if reltol else '0.001'}")
+    # The stop itself stays in the first run's log: its figures are not used.
     print(f"fallback_runs = {len(stops)}")
-    for stop in stops:
-        print(f"Fallback after a stop at {stop}")
+    for number, instant in enumerate(stops):
+        print(f"fallback_stop{number}_ns = {instant:.2f}")
     print(f"cpu_s = {sim.cpu_seconds():.1f}")
     print(f"trim_code = {chosen['code']}")
     print(f"stf = {transfer['stf']:.5f}")

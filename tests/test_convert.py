@@ -407,7 +407,7 @@ def test_a_stop_of_the_bench_set_is_run_again_at_the_fallback(monkeypatch):
     output, option_set, stops = convert_bench.run_converter({}, 8, "", "")
     assert output == "done" and option_set == convert_bench.FALLBACK_OPTIONS
     assert seen == [convert_bench.OPTION_SETS["bench"], convert_bench.FALLBACK_OPTIONS]
-    assert len(stops) == 1 and "8.0118e-07" in stops[0]
+    assert stops == [pytest.approx(801.18)]
 
 
 def test_other_failures_and_a_second_stop_are_errors(monkeypatch):
@@ -415,7 +415,7 @@ def test_other_failures_and_a_second_stop_are_errors(monkeypatch):
     fake_runs(monkeypatch, [convert_bench.sim.SimulationError("convert: ngspice exited 1")])
     with pytest.raises(convert_bench.sim.SimulationError):
         convert_bench.run_converter({}, 8, "", "")
-    stop = convert_bench.sim.SimulationError("convert: timestep too small")
+    stop = convert_bench.sim.SimulationError("convert: Timestep too small; time = 1.5e-07, timestep = 1e-21")
     fake_runs(monkeypatch, [stop, stop])
     with pytest.raises(convert_bench.sim.SimulationError):
         convert_bench.run_converter({}, 8, "", "")
@@ -426,3 +426,10 @@ def test_the_reference_set_has_no_fallback(monkeypatch):
     fake_runs(monkeypatch, [convert_bench.sim.SimulationError("convert: timestep too small")])
     with pytest.raises(convert_bench.sim.SimulationError):
         convert_bench.run_converter({}, 8, "", "")
+
+
+def test_stop_instant_is_read_from_the_message():
+    assert convert_bench.stop_time_ns("TRAN:  Timestep too small; time = 8.0118e-07, timestep = 1.25e-21") \
+        == pytest.approx(801.18)
+    with pytest.raises(convert_bench.sim.SimulationError):
+        convert_bench.stop_time_ns("convert: timestep too small")
