@@ -119,8 +119,9 @@ of kit cells beside the FIDA turns the code into the word of a six-bit bank on a
 the one that minimises the larger of the errors of G * beta1 against 1.949 and G * beta2 * gamma
 against 1. The benches pick it per corner with the same search: codes 8, 11 and 10 at typ,
 slow_cold and fast_hot. At the corners between the locked ones that were run, ss at 1.08 V and
-105 C takes code 15 and ff at 1.32 V and -40 C code 0, both inside the limits (coefficients
-bench, runs of 2026-12-20). One step moves G by up to 3.5 % at typ and 4.4 % at slow_cold.
+105 C takes code 15 and ff at 1.32 V and -40 C code 0, both inside the limits (make crossed of
+2026-12-21). One step moves G by up to 3.5 % at typ and 4.4 % at slow_cold (block bench decks at
+every code, runs of 2026-12-20, with the reservoir drawn as separate units).
 
 Layout
 ------
@@ -131,7 +132,8 @@ other leaves are simulated as schematics with estimated wire loads.
 
 .. figure:: figures/fida_layout.png
 
-   FIDA: the reservoir array of 7.3 x 7.3 um MIM units at the top, the output stage below it.
+   FIDA: the reservoir of 18 MIM plates, each a whole number of 7.3 x 7.3 um units, at the
+   top, the output stage below it.
    Drawn by ``make figures`` from ``make layout``.
 
 .. figure:: figures/fir_network_layout.png

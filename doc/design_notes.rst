@@ -32,6 +32,43 @@ Comparator
   input of the controller, so the cause of this offset of about 0.7 mV is not found yet. It
   shifts every residue by the same amount, and the largest residue was 0.95 LSB against
   the specification's 1 LSB.
+- Near full scale the converter's residues leaned to one side by about 0.6 LSB (typ and
+  fast_hot at +0.85 FS, both negative), as if the comparator tripped 1.1 to 1.3 mV off zero.
+  The comparator alone trips within 0.1 mV of zero at 0.4785 V, with the controller's
+  nor2b/nand2b inputs on its outputs or with the bench's registers. The lean comes from
+  kickback. As CMPCLK rises, the tail node falls from about 0.36 V to ground and pulls
+  5 to 7 mV of common mode off both top plates within 0.1 ns. At that speed the bit drivers
+  do not hold the bottom plates (the MSB halves follow the top plates by 85 to 90 %), so
+  the top-plate impedance is set by the drivers. A half on VREF through its PMOS pair
+  moves more than a half on VSS through its NMOS pair. Because the two arrays hold
+  complementary codes, part of the common-mode kick turns into a differential step of
+  about 1.5 mV while the latch decides, and its sign follows the input. At -0.85 FS the
+  kick was -1.45 mV and the residues leaned positive (+0.70 and +0.12 LSB in the first
+  two counted conversions).
+  With both arrays in the reset pattern the in-situ trip point is within 0.1 mV of zero.
+  With the TOPP halves on VSS and the TOPN halves on VREF it is above +1.15 mV.
+- Slowing the kick or weakening the pair would cost decision time or noise, so the fix
+  cancels the kick at the comparator. It was tried in scratch copies of the converter deck
+  (gear, reltol 1e-4, KLU, runs of 2026-12-21) and is not yet in the design: the converter
+  bench has not run it at slow_cold and fast_hot, nor the top-node C-V deck. Dummy NMOS devices with their gates on INP and INN
+  hold channel charge while CLK is low and return it as CLK rises, which opposes the
+  tail's pull. Half of the dummy area (1.5 um by 0.5 um a side) sits on CMPCLK itself and
+  half on a copy delayed by two small inverters. One group alone releases its charge too
+  early and the other too late. Together they keep the common-mode kick within 0.5 mV of
+  zero over the first 0.2 ns, against 1.7 mV without them (top plates of 536 unit MIM
+  capacitors, typ). In the converter the differential kick during the decision drops from
+  about 1.5 mV to under 0.4 mV. At typ the ten counted residues lie between -0.49 and
+  +0.40 LSB with a mean of -0.04 LSB (were -0.93 to -0.17 LSB, mean -0.53), and the
+  in-situ trip point lies between -0.18 and +0.02 mV (was -1.25 to -0.80 mV). The
+  comparator row at slow_cold moves from 1.417 to 1.422 ns, and the comparator's own
+  supply power from 2.92 to 3.50 uW.
+- A single dummy pair on CMPCLK (3 um) and 4 fF MIM capacitors from CMPCLK to each input
+  were also tried. Both return their charge with the clock edge, ahead of the tail's fall,
+  so the converter still saw a bipolar differential kick (1.4 to 1.9 mV of the other sign
+  at 0.02 ns, then about 0.6 mV from 0.15 to 0.3 ns).
+- The cancellation tracks the corners only roughly. Over the first 0.2 ns the common-mode
+  kick is -0.1 to +0.5 mV at fast_hot (was -1.1 to -2.4 mV) and +0.15 to +0.5 mV at
+  slow_cold (was -0.2 to -0.9 mV), so slow_cold is slightly overcompensated.
 
 CDAC
 ----

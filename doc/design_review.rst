@@ -185,10 +185,9 @@ results table of the README.
      - The converter runs at the loosest options whose codes equal a tight run's, and CI is held
        to 200 core-minutes with no bench over 30 minutes of CPU.
      - Run time of the benches records every bench's CPU time, from the clean-clone CI run of
-       commit cfc02c1: 2580 s on 8 cores and about 225 core-minutes. Not met, see the pending
-       list: the converter stops on the kit's models and needs 38 to 43 minutes a corner where
-       it runs through, and the 26 trim searches of the whole-core fida and coefficients
-       benches take about 95 core-minutes.
+       commit 7f20362: 213 core-minutes, with the converter at 23.9 to 31.5 minutes a corner.
+       A clean-clone run held to two cores ended in 5956 s. Over the 200 core-minutes and the
+       30 minutes of a bench at typ, so listed.
    * - R20
      - Reset held the top switch, ph1 and ph3 on from power-up, but a gate booster charges
        only while its phase is low, so nothing was cleared and the first conversion at
@@ -208,8 +207,8 @@ results table of the README.
      - R20's fix, and the comparator bench at the lowest and highest common mode that the
        converter shows.
      - comparator bench at 0.4753 V and 0.4817 V at every corner, the slower decision
-       judged: 1.42 ns at slow_cold. The converter bench prints cm_min_v and cm_max_v, 0.475
-       to 0.482 V over the three corners in the clean-clone CI run of commit 4487672.
+       judged: 1.42 ns at slow_cold. The converter bench prints cm_min_v and cm_max_v, 0.4753
+       to 0.4817 V over the three corners in the signoff sim runs of 2026-12-21.
    * - R22
      - The trim did not reach ss, 1.08 V, 105 C or ff, 1.32 V, -40 C, and a binary bank on a
        fixed Ca could not span the range with a small enough step.
@@ -219,9 +218,10 @@ results table of the README.
        0.1 to 0.2 at the high end, not the 0.3 of the plan, so the words were chosen from the
        extracted FIDA's gain.
      - fida_gain, g_beta1 and g_beta2_gamma at the locked corners and in the block
-       configurations; the coefficients bench at the crossed corners met every row at seven
-       of eight (Design notes, FIDA trim). The step of G reaches 4.4 % at slow_cold against
-       the plan's 3 %. Listed.
+       configurations; make crossed of 2026-12-21 (Corners between the locked ones) met the
+       fida and coefficients rows at all eight corners between the locked ones. The step of
+       G reaches 4.4 % at slow_cold against the plan's 3 %, out of reach with 16 codes over
+       that span (3.2 % a step on average there). Listed.
    * - R23
      - The FIR array routed the switching lines of both halves in one order, leaving 7.8 to
        9.8 mV on the top plates after ph5 and HD3 of -75.8 dBc at fast_hot.
@@ -236,9 +236,10 @@ results table of the README.
      - blocking
      - The converter bench runs the controller's gate netlist in Icarus through d_cosim, with
        its output buffers, the gates on CMPP and CMPN and the first clock cell on transistors.
-     - convert bench on the kit's own models: runs through at the three corners. Its options
-       do not pass the convergence test (a decision flips in the ninth conversion at reltol
-       5e-5), and its CPU time is 27 to 38 minutes a corner. Listed.
+     - convert bench on the kit's own models: runs through at the three corners, at
+       slow_cold after a stop at 801 ns at reltol 1e-4 through its fallback run at 8e-5. Its
+       options do not pass the convergence test (a decision flips in the ninth conversion at
+       reltol 5e-5), and its CPU time is about 23 to 31 minutes a corner. Listed.
    * - R25
      - The power figures disagreed: the controller alone drew 69.2 uW while the whole
        converter on diagnostic models drew 95.4 uW.

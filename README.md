@@ -25,61 +25,64 @@ DOUT rises with INP − INN.
 
 ## Results
 
-Figures from the clean-clone CI run of 2026-12-20 (`bash .ci/run` in a fresh clone of commit
-4487672 on 8 cores), except where another run is named. In that run signoff/fida.toml and
-signoff/fir_network.toml ended SIGNOFF PASS, with the planted Cd and Cres1 faults caught, and
-signoff/nsadc.toml failed on two bench errors that later commits mend: the top-node C-V deck
-still drove four trim pins of the core (rerun at the three corners after the fix: 0.013 to
-0.066 fF), and the static transfer at typ and slow_cold reached the bench's 30-minute limit
-(it is now allowed an hour and a half; reruns at typ and slow_cold with signoff sim had not ended after 40 and 35 minutes of CPU when this was written, so the rows name the transfer runs of 2026-12-20 with the earlier FIDA). The FIDA and the FIR
-network are simulated from their extracted layouts (capacitance only), every other leaf from its
-schematic with estimated wire loads. Worst corner unless a corner is named.
+Figures from the clean-clone CI run of 2026-12-21 (`bash .ci/run` in a fresh clone of commit
+7f20362 with an empty HOME, held to six cores with taskset; 3054 s), except where another run is
+named.
+In that run signoff/fida.toml and signoff/fir_network.toml ended SIGNOFF PASS, with the planted
+Cd and Cres1 faults caught, and signoff/nsadc.toml ended SIGNOFF OPEN: everything that failed is
+on the pending list. The FIDA and the FIR network are simulated from their extracted layouts
+(capacitance only), every other leaf from its schematic with estimated wire loads. Worst corner
+unless a corner is named.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| FIDA gain after trim (extracted FIDA and FIR network) | 14.5 to 17.5 | 16.98 (typ, code 8), 17.37 (slow_cold, code 11), 16.64 (fast_hot, code 10) | met |
-| FIDA gain after trim, drawn blocks alone (signoff/fida.toml) | 14.5 to 17.5 | 16.98 (typ), 17.31 (slow_cold), 16.67 (fast_hot) | met |
-| FIDA gain after trim, 8 mismatch samples at typ | 14.5 to 17.5 | 16.94 to 16.98 | met |
-| FIDA gain after trim, 2 samples each at slow_cold and fast_hot (own row) | 14.5 to 17.5 | 16.62 to 17.33 | met |
-| G·β1 after trim | 1.852 to 2.046 | 1.975 (fast_hot) to 1.994 (slow_cold) | met |
-| G·β2γ after trim | 0.95 to 1.05 | 0.989 (fast_hot) to 1.008 (slow_cold) | met |
-| G·β2γ after trim, drawn blocks alone (signoff/fir_network.toml) | 0.95 to 1.05 | 0.992 (fast_hot) to 1.006 (slow_cold) | met |
-| G·β1 and G·β2γ, 8 mismatch samples at typ | as above | 1.977 to 1.986, 0.997 to 1.000 | met |
-| G·β1 and G·β2γ, 2 samples each at slow_cold and fast_hot (own rows) | as above | 1.931 to 1.990, 0.976 to 1.005 | met |
-| FIDA gain with one code (8) at every corner (stretch) | 12 to 20 | 15.34 (slow_cold) to 16.83 (typ) | met |
-| comparator decision at 1 mV, top plates at 0.4753 V and 0.4817 V | 2 ns | 1.42 ns at slow_cold and 0.4753 V (1.37 at 0.4817 V; 0.80 typ, 0.60 fast_hot; signoff sim of the three corners after the levels were typed in) | met |
-| even part of the top-node capacitance over VCM ± 0.35 V (own row) | 9 fF | 0.066 fF (fast_hot, rerun after the fix) | met |
-| controller bench and reset test (Icarus, RTL and gate level) | 0 | 0 failures in 16,051 checks each, 0 unknown outputs | met |
-| static transfer through whole conversions, HD2 at -1 dBFS (own row) | -85 dBc | -122.8 (fast_hot); -111.2 (typ) and -107.1 (slow_cold) in transfer runs of 2026-12-20 with the earlier FIDA | met at fast_hot, not re-measured at typ and slow_cold |
-| static transfer through whole conversions, HD3 at -1 dBFS (own row) | -85 dBc | -76.6 (fast_hot); -91.6 (typ) and -102.0 (slow_cold) in transfer runs of 2026-12-20 with the earlier FIDA | not met at fast_hot |
-| top-plate offset after ph5 with zero input (own row) | ±0.5 mV | -0.168 mV (fast_hot); -0.151 (typ) and -0.138 (slow_cold) in transfer runs of 2026-12-20 with the earlier FIDA | met at fast_hot, not re-measured at typ and slow_cold |
-| whole converter on the kit's models: track error at typ | 1 LSB | 0.68 LSB (0.74 slow_cold, 0.59 fast_hot) | met |
-| the same: largest residue | 1 LSB | 1.089 (typ), 0.634 (slow_cold), 0.886 (fast_hot) | not met at typ |
-| the same: start-up | 2 conversions | 9 (typ), 0 (slow_cold), 2 (fast_hot) | not met at typ |
+| FIDA gain after trim (extracted FIDA and FIR network) | 14.5 to 17.5 | 16.81 (typ, code 8), 17.27 (slow_cold, code 11), 16.52 (fast_hot, code 10) | met |
+| FIDA gain after trim, drawn blocks alone (signoff/fida.toml) | 14.5 to 17.5 | 16.82 (typ), 17.21 (slow_cold), 16.56 (fast_hot) | met |
+| FIDA gain after trim, 8 mismatch samples at typ | 14.5 to 17.5 | 16.78 to 16.81 | met |
+| FIDA gain after trim, 2 samples each at slow_cold and fast_hot (own row) | 14.5 to 17.5 | 16.51 to 17.30 | met |
+| G·β1 after trim | 1.852 to 2.046 | 1.962 (fast_hot) to 1.983 (slow_cold) | met |
+| G·β2γ after trim | 0.95 to 1.05 | 0.982 (fast_hot) to 1.002 (slow_cold) | met |
+| G·β2γ after trim, drawn blocks alone (signoff/fir_network.toml) | 0.95 to 1.05 | 0.986 (fast_hot) to 1.000 (slow_cold) | met |
+| G·β1 and G·β2γ, 8 mismatch samples at typ | as above | 1.961 to 1.966, 0.988 to 0.990 | met |
+| G·β1 and G·β2γ, 2 samples each at slow_cold and fast_hot (own rows) | as above | 1.960 to 1.985, 0.982 to 1.004 | met |
+| FIDA gain with one code (8) at every corner (stretch) | 12 to 20 | 15.22 (slow_cold) to 16.66 (typ) | met |
+| comparator decision at 1 mV, top plates at 0.4753 V and 0.4817 V | 2 ns | 1.42 ns at slow_cold and 0.4753 V (1.37 at 0.4817 V; 0.80 typ, 0.60 fast_hot) | met |
+| even part of the top-node capacitance over VCM ± 0.35 V (own row) | 9 fF | 0.065 fF (fast_hot) | met |
+| controller bench and reset test (Icarus, RTL and gate level) | 0 | 0 failures, 0 unknown outputs | met |
+| static transfer through whole conversions, HD2 at -1 dBFS (own row) | -85 dBc | -111.9 (typ), -128.9 (slow_cold), -124.0 (fast_hot) | met |
+| static transfer through whole conversions, HD3 at -1 dBFS (own row) | -85 dBc | -91.7 (typ), -100.8 (slow_cold), -76.6 (fast_hot) | not met at fast_hot |
+| top-plate offset after ph5 with zero input (own row) | ±0.5 mV | -0.151 (typ), -0.138 (slow_cold), -0.168 mV (fast_hot) | met |
+| whole converter on the kit's models: track error at typ | 1 LSB | 0.68 LSB (0.74 slow_cold, 0.72 fast_hot) | met |
+| the same: largest residue | 1 LSB | 0.929 (typ), 0.495 (slow_cold), 1.068 (fast_hot) | not met at fast_hot |
+| the same: start-up | 2 conversions | 0 (typ), 0 (slow_cold), 10 (fast_hot, never settled) | not met at fast_hot |
 | the same: loop equation (own row) | 0.2 LSB | 0.71 (typ), 0.79 (slow_cold), 0.72 (fast_hot) | not met |
-| the same: FIR and top plates before the first counted ph5 (own row) | 1 mV | top plates within 0.18 mV; Cd +19.2 mV, Cres1 -3.5 mV, Cres2 -2.4 mV at typ (+18.5, -2.7, -1.9 at slow_cold; each P and N node within 0.2 mV of the other) | not met |
-| the same: power at typ | 160 uW | 96.6 uW: analog core 25.4, boundary cells 6.9, controller's kit cells 64.4 (own run) | met |
+| the same: FIR and top plates before the first counted ph5 (own row) | 1 mV | top plates within 0.04 mV; Cd +19.2 mV, Cres1 -3.5 mV, Cres2 -2.4 mV at typ (Cd +18.6 mV at slow_cold, +16.1 mV at fast_hot; each P and N node within 0.22 mV of the other) | not met |
+| the same: power at typ | 160 uW | 96.5 uW: analog core 25.3, boundary cells 6.9, controller's kit cells 64.4 (own run) | met |
 | model agreement, SNDR at OSR 8 and 16, controller flow rows | | not built yet | open |
 
 The converter bench runs the controller's gate netlist in Icarus inside ngspice and keeps
 its boundary cells on transistors (Design notes, Converter bench); every analog leaf is on the
-kit's own model cards. Its options do not pass the convergence test yet (a decision flips in the
-ninth conversion at halved tolerances), so its figures are listed with that reason. The top
-plates' common mode at the strobes is 0.479 to 0.481 V at typ, 0.479 to 0.482 V at slow_cold and
-0.475 to 0.479 V at fast_hot. The converter takes 36, 38 and 27 minutes of CPU at typ, slow_cold
-and fast_hot.
+kit's own model cards. At slow_cold its run at reltol 1e-4 stops with 'timestep too small' 1.2 ns
+into a comparator strobe, where Newton diverges on the kit's compiled PSP model, so the bench
+runs that corner again at reltol 8e-5 and prints the stop. Its options do not pass the
+convergence test yet (a decision flips in the ninth conversion at halved tolerances), so its
+figures are listed with that reason. Every residue at typ and fast_hot leans negative by 0.2 to
+1.1 LSB, which sets the misses at fast_hot. The top plates' common mode at the strobes is 0.4753
+to 0.4817 V over the three corners.
 
-The two drawn blocks pass the kit's DRC and LVS in their own configurations. The FIR array's
-switching lines are routed in mirrored order for the two halves, which took the offset after
-ph5 from about 9 mV to under 0.2 mV. The FIDA reservoir now spans 33 to 143 units through a
-static decoder of kit cells, so the trim reaches every corner that was run between the locked
-ones (Design notes, FIDA trim). HD3 at fast_hot is still set by the wiring inside the ph5
-bootstrap cells.
+The two drawn blocks pass the kit's DRC and LVS in their own configurations. The FIDA reservoir
+spans 33 to 143 units through a static decoder of kit cells and is drawn as 18 MIM plates, one
+for each run of a net in its array, because 143 separate units made every transient bench
+several times slower (Design notes, Simulation time of the block benches). The trim reaches
+every corner between the locked ones that make crossed ran (Corners between the locked ones),
+where only HD3 at two fast, hot crossings misses. The FIR array's switching lines are routed
+in mirrored order for the two halves, which keeps the offset after ph5 under 0.2 mV. HD3 at
+fast_hot is still set by the wiring inside the ph5 bootstrap cells.
 
 Everything not met is in `signoff/pending` with its reason, and CI prints it. The simulator
-options of the coefficients and fida benches were chosen by the convergence runs recorded in
-Convergence of the precision benches; the transfer bench's pair was not repeated on the new
-reservoir (see the pending list).
+options of the coefficients, fida and transfer benches were chosen by the convergence runs
+recorded in Convergence of the precision benches; the converter's are not (see the pending
+list).
 
 ## Set-up and use
 
@@ -95,8 +98,9 @@ make test             # the tests alone (installs the Python packages, builds ne
 requirements.txt), then runs `make test` and `signoff run` on the three configurations side by
 side (signoff/nsadc.toml for the whole converter, signoff/fida.toml and signoff/fir_network.toml
 for the two drawn blocks), and prints `signoff/pending`. Its CPU time is in Run time of the
-benches, and it is over the plan's 200 core-minutes (see the pending list), so on a machine of
-two cores it would not end inside two hours. While designing, one bench at one corner runs as
+benches: 213 core-minutes, over the plan's 200 (see the pending list). A clean-clone run held to
+two cores with taskset (commit fe4be5e, which runs the same simulations) ended in 5956 s, inside
+CI's two hours. While designing, one bench at one corner runs as
 `signoff sim signoff/nsadc.toml BENCH --corner typ`.
 
 Recorded runs that CI does not repeat: `make convergence` (simulator options of the precision
