@@ -50,7 +50,10 @@ Comparator
 - Slowing the kick or weakening the pair would cost decision time or noise, so the fix
   cancels the kick at the comparator. It was tried in scratch copies of the converter deck
   (gear, reltol 1e-4, KLU, runs of 2026-12-21) and is not yet in the design: the converter
-  bench has not run it at slow_cold and fast_hot, nor the top-node C-V deck. Dummy NMOS devices with their gates on INP and INN
+  bench ran it at fast_hot and slow_cold only in a scratch clone (signoff sim, 2026-12-21):
+  largest residue 0.418 and 0.505 LSB, start-up 0 at both, the comparator row 1.42 ns.
+  The dummies raise the even part of the top-node capacitance from 0.065 to 4.8 fF, and
+  the strobe common mode to 0.4816 to 0.4858 V, so the comparator deck's levels must follow. Dummy NMOS devices with their gates on INP and INN
   hold channel charge while CLK is low and return it as CLK rises, which opposes the
   tail's pull. Half of the dummy area (1.5 um by 0.5 um a side) sits on CMPCLK itself and
   half on a copy delayed by two small inverters. One group alone releases its charge too
