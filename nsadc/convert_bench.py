@@ -99,18 +99,17 @@ def run_converter(corner: dict, code: int, controller: str, top_level: str) -> t
     """Output of the converter deck, the option set it ran at, and the stop instants (ns) of
     the runs before it. Each run keeps its own log: convert, then convert_fallback."""
     stops = []
-    sets = option_sets()
-    for number, option_set in enumerate(sets):
-        name = "convert" if number == 0 else "convert_fallback"
+    *first, last = option_sets()
+    for option_set in first:
         try:
-            output = sim.run(deck(corner, code, controller, top_level, option_set), name, DECK_TIMEOUT_S)
+            return sim.run(deck(corner, code, controller, top_level, option_set), "convert", DECK_TIMEOUT_S), \
+                option_set, stops
         except sim.SimulationError as error:
-            if number == len(sets) - 1 or "timestep too small" not in str(error).lower():
+            if "timestep too small" not in str(error).lower():
                 raise
             stops.append(stop_time_ns(str(error)))
-            continue
-        return output, option_set, stops
-    raise sim.SimulationError("no option set to run")
+    name = "convert_fallback" if stops else "convert"
+    return sim.run(deck(corner, code, controller, top_level, last), name, DECK_TIMEOUT_S), last, stops
 
 
 PROBES = (["v(inp)", "v(inn)", "v(vdd)", "v(vref)", "v(vcm)", "v(x1.cmpclk)", "v(x1.ph5)",

@@ -143,7 +143,7 @@ def search(measure_gain, measure_taps, beta1_guess: float, beta2_gamma_guess: fl
         taps[code] = {"gain": gain, "g_beta1": g_beta1, "g_beta2_gamma": g_beta2_gamma}
         code = best_code(curve(), g_beta1 / gain, g_beta2_gamma / gain)
         # a line through the ends cannot show the bend next to them
-        if not use_prior and len(gains) + len(set(taps) - set(gains)) == 2 and code in taps:
+        if not use_prior and len({**gains, **taps}) == 2 and code in taps:
             code += 1 if code == ENDS[0] else -1
 
     # a neighbour predicted within MARGIN of the measured code is measured too
