@@ -50,9 +50,8 @@ OPTION_SETS = {
     "reference": "method=gear reltol=5e-5 vntol=5e-7 klu",
 }
 OPTIONS_VARIABLE = "NSADC_CONVERT_OPTIONS"
-# Newton can diverge on the kit's compiled PSP model as the comparator's latch and output
-# stage switch together: at slow_cold the bench set stopped with 'timestep too small' 1.2 ns
-# into a strobe, and a run at reltol 8e-5 went through. Such a run of the bench set is
+# At slow_cold the bench set stopped with 'timestep too small' 1.2 ns into a strobe, as the
+# comparator's latch nodes parted, and a run at reltol 8e-5 went through. Such a run of the bench set is
 # repeated once at this tighter set, and the bench prints the set that it used.
 FALLBACK_OPTIONS = "method=gear reltol=8e-5 klu"
 # ngspice drops trtol to 1 for any XSPICE device, which would tighten the truncation error of

@@ -63,8 +63,8 @@ unless a corner is named.
 The converter bench runs the controller's gate netlist in Icarus inside ngspice and keeps
 its boundary cells on transistors (Design notes, Converter bench); every analog leaf is on the
 kit's own model cards. At slow_cold its run at reltol 1e-4 stops with 'timestep too small' 1.2 ns
-into a comparator strobe, where Newton diverges on the kit's compiled PSP model, so the bench
-runs that corner again at reltol 8e-5 and prints the stop. Its options do not pass the
+into a comparator strobe (its first cause is not traced; the saved comparator nodes show nothing
+out of place), so the bench runs that corner again at reltol 8e-5 and prints the stop. Its options do not pass the
 convergence test yet (a decision flips in the ninth conversion at halved tolerances), so its
 figures are listed with that reason. Every residue at typ and fast_hot leans negative by 0.2 to
 1.1 LSB, which sets the misses at fast_hot. The top plates' common mode at the strobes is 0.4753
