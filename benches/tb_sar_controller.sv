@@ -1,4 +1,4 @@
-// Self-checking testbench of the controller against the conversion timing table.
+// Self-checking testbench of the controller on the real-number model and the timing table.
 `timescale 1ns/1ps
 module tb_sar_controller;
 
@@ -14,12 +14,17 @@ module tb_sar_controller;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
-  logic cmpp = 1'b0;
-  logic cmpn = 1'b0;
+  logic cmpp, cmpn;
   logic pht, sample, drive, ph1, ph2, ph3, ph4, ph5, cmpclk, dvalid;
   logic [10:0] pos, neg, dout;
+  logic [10:0] model_dout;
+  logic model_dvalid;
 
+  // The controller runs the analog model, and a whole model with its own sequencer runs
+  // beside it on the same inputs, settings and seeds.
   sar_controller dut (.*);
+  nsadc_analog analog (.*);
+  nsadc_model #(.STANDALONE(1'b0)) model (.clk, .rst_n, .dout(model_dout), .dvalid(model_dvalid));
 
   always #(CLK_NS / 2) clk = ~clk;
 
@@ -46,26 +51,63 @@ module tb_sar_controller;
     return {pht, sample, drive, ph5, ph1, ph2, ph3, ph4, dvalid, cmpclk};
   endfunction
 
-  // INPUTS IN LSB AT THE TOP PLATES
-  real inputs [CONVERSIONS] = '{0.2, 519.4, -519.4, 100.3, -100.3, 0.6, -0.6, 255.7, -256.7, 7.9, -8.1, 300.2};
-  real weights [11] = '{0.5, 1, 2, 4, 8, 8, 16, 32, 64, 128, 256};
-  int conversion = -1;
-
-  // BEHAVIOURAL COMPARATOR ON A REAL-NUMBER CDAC
-  function automatic real residue(real vin);
-    real vx = vin;
-    for (int i = 0; i < 11; i++) begin
-      if (pos[i]) vx -= weights[i];
-      if (neg[i]) vx += weights[i];
-    end
-    return vx;
+  function automatic logic [PHASES-1:0] model_phase_bits();
+    return {model.pht, model.sample, model.drive, model.ph5, model.ph1, model.ph2, model.ph3, model.ph4,
+            model.dvalid, model.cmpclk};
   endfunction
 
-  always @(posedge cmpclk) begin
-    #1;
-    cmpp = residue(inputs[conversion]) > 0.0;
-    cmpn = ~cmpp;
-  end
+  // TYPICAL CONVERTER
+  // G 16, G*beta1 1.955, G*beta2*gamma 1.000, STF 0.752, k 0.97 and 392 codes/V at VREF 1.0.
+  // The noise figures are round kT/C values at 27 C and the comparator's sigma of the plan.
+  localparam real LSB_V = 1.918e-3;
+  localparam real COMPARATOR_OFFSET_V = 1.0e-3;
+  localparam real COMPARATOR_NOISE_V = 0.4e-3;
+  localparam string INPUT_FILE = "controller_inputs.txt";
+
+`define TYPICAL_CONVERTER(unit) \
+    unit.lsb_v = LSB_V; \
+    unit.c0 = 0.0; \
+    unit.c1 = 0.752 / LSB_V; \
+    unit.c2 = 0.0; \
+    unit.c3 = 0.0; \
+    unit.share = 0.752 / 0.97; \
+    unit.g = 16.0; \
+    unit.g_beta1 = 1.955; \
+    unit.g_beta2_gamma = 1.000; \
+    unit.gamma = 0.5; \
+    unit.top_noise_v = 50e-6; \
+    unit.ph5_noise_v = 30e-6; \
+    unit.cres1_noise_v = 120e-6; \
+    unit.cres2_noise_v = 120e-6; \
+    unit.cd_noise_v = 120e-6; \
+    unit.fida_noise_v = 150e-6; \
+    unit.comparator_offset_v = COMPARATOR_OFFSET_V; \
+    unit.comparator_noise_v = COMPARATOR_NOISE_V; \
+    unit.cdac_unit_sigma = 0.005; \
+    unit.cdac_seed = 17; \
+    unit.noise_seed = 29; \
+    unit.inputs = INPUT_FILE; \
+    unit.start();
+
+  // INPUTS
+  // Differential pin voltages, one a sampled conversion, counted or not: the conversion that
+  // reset cuts short takes one too. Plus and minus 1.33 V overload the converter to both ends
+  // of the code range. The file has spare lines, so a controller that samples too often fails
+  // the count instead of stopping the run.
+  localparam int SAMPLES = CONVERSIONS + 1;
+  localparam int SPARE_SAMPLES = 4;
+  real inputs [SAMPLES] = '{0.0003, 1.33, -0.2551, 0.6507, -0.0201, 0.0405, 0.31, -1.33, 0.2553, -0.6503,
+                            0.0021, -0.0413, 0.7707};
+  int conversion = -1;
+
+  task automatic start_models();
+    int file = $fopen(INPUT_FILE, "w");
+    foreach (inputs[n]) $fdisplay(file, "%.17g", inputs[n]);
+    repeat (SPARE_SAMPLES) $fdisplay(file, "0.0");
+    $fclose(file);
+    `TYPICAL_CONVERTER(analog)
+    `TYPICAL_CONVERTER(model.analog)
+  endtask
 
   // CHECKS
   task automatic fail(string message);
@@ -97,11 +139,21 @@ module tb_sar_controller;
     return slot >= FIRST_DECISION && slot < LAST_STROBE_END && (slot - $floor(slot)) < 0.5;
   endfunction
 
+  task automatic check_model_phases(logic [PHASES-1:0] now);
+    checks++;
+    if (model_phase_bits() !== now)
+      fail($sformatf("the model's phases are %b, the controller's %b", model_phase_bits(), now));
+  endtask
+
   task automatic check_phases(real slot, logic clearing);
     logic [PHASES-1:0] now = phase_bits();
-    for (int p = 0; p < PHASES - 1; p++)
-      expect_bit(clearing ? {names[p], " in the clearing pass"} : names[p], now[PHASES-1-p],
-                 in_window(slot, rises[p], falls[p]) && (clears[p] || !clearing));
+    check_model_phases(now);
+    // Icarus loses the name when a string ternary is passed as an argument, so it is built first.
+    for (int p = 0; p < PHASES - 1; p++) begin
+      string name = names[p];
+      if (clearing) name = {name, " in the clearing pass"};
+      expect_bit(name, now[PHASES-1-p], in_window(slot, rises[p], falls[p]) && (clears[p] || !clearing));
+    end
     expect_bit("cmpclk", cmpclk, strobe_expected(slot) && !clearing);
     expect_known("pos, neg and dout", {pos, neg, dout});
     if (slot >= DAC_CLEAR || slot < FIRST_DECISION + 0.5) begin
@@ -112,6 +164,7 @@ module tb_sar_controller;
 
   task automatic check_reset_state();
     logic [PHASES-1:0] now = phase_bits();
+    check_model_phases(now);
     for (int p = 0; p < PHASES; p++)
       expect_bit({names[p], " in reset"}, now[PHASES-1-p], 1'b0);
     for (int i = 0; i < 11; i++) begin
@@ -240,17 +293,49 @@ module tb_sar_controller;
   always @(dut.load_clock) check_still("load_clock", dut.load_clock);
 
   // CODES
-  task automatic check_code(real vin);
-    real left = residue(vin);
+  // Each code must equal the model's, and must agree with the quantizer input and residue of its
+  // own conversion. The residue must be within half an LSB and the comparator's noise of minus
+  // the comparator's offset, except where the converter overloads.
+  localparam real RESIDUE_LIMIT_LSB = 0.5 + 4.0 * COMPARATOR_NOISE_V / LSB_V;
+  localparam real MISMATCH_LIMIT_LSB = 0.25;     // step errors of the bits at 0.5 % unit mismatch
+  localparam real REDUNDANT_RANGE_LSB = 15.5;    // decisions 4 to 0 alone
+  int full_scale_codes = 0;
+  int zero_codes = 0;
+  int redundant_conversions = 0;
+  int strobes = 0;
+
+  always @(posedge cmpclk) begin
+    if (strobes == `DECISIONS - 6 && (analog.top_voltage() > REDUNDANT_RANGE_LSB * LSB_V
+                                      || analog.top_voltage() < -REDUNDANT_RANGE_LSB * LSB_V))
+      redundant_conversions++;
+    strobes++;
+  end
+
+  task automatic check_code();
+    real residue_lsb = analog.residue_v / LSB_V;
+    real decided_lsb = residue_lsb + COMPARATOR_OFFSET_V / LSB_V;
+    real mismatch_lsb = analog.vx_v / LSB_V - (dout - 519.5) - residue_lsb;
     checks++;
-    if (left > 0.5 || left < -0.5) fail($sformatf("conversion %0d: residue %f LSB", conversion, left));
+    if (dout !== model_dout || analog.residue_v != model.analog.residue_v || analog.vx_v != model.analog.vx_v)
+      fail($sformatf("conversion %0d: dout %0d, residue %f LSB, vx %f LSB; the model gives %0d, %f LSB, %f LSB",
+                     conversion, dout, residue_lsb, analog.vx_v / LSB_V, model_dout,
+                     model.analog.residue_v / LSB_V, model.analog.vx_v / LSB_V));
     checks++;
-    if ((^dout === 1'bx) || (vin - (dout - 519.5) > 0.5) || (vin - (dout - 519.5) < -0.5))
-      fail($sformatf("conversion %0d: dout %0d for %f LSB", conversion, dout, vin));
+    if ((^dout === 1'bx) || mismatch_lsb > MISMATCH_LIMIT_LSB || mismatch_lsb < -MISMATCH_LIMIT_LSB)
+      fail($sformatf("conversion %0d: dout %0d for vx %f LSB and residue %f LSB", conversion, dout,
+                     analog.vx_v / LSB_V, residue_lsb));
+    checks++;
+    if (dout != 0 && dout != 1039 && (decided_lsb > RESIDUE_LIMIT_LSB || decided_lsb < -RESIDUE_LIMIT_LSB))
+      fail($sformatf("conversion %0d: residue %f LSB", conversion, residue_lsb));
     for (int i = 0; i < 11; i++) begin
       checks++;
       if (pos[i] === neg[i]) fail($sformatf("conversion %0d: decision %0d pos %b neg %b", conversion, i, pos[i], neg[i]));
     end
+    if (dout == 1039) full_scale_codes++;
+    if (dout == 0) zero_codes++;
+    checks++;
+    if (strobes != `DECISIONS) fail($sformatf("conversion %0d: %0d strobes", conversion, strobes));
+    strobes = 0;
   endtask
 
   task automatic check_dvalid();
@@ -302,12 +387,13 @@ module tb_sar_controller;
     dvalid_rises = 0;
     for (int n = 0; n < count; n++) begin
       conversion++;
+      strobes = 0;
       for (int half = 0; half < 40; half++) begin
         #(CLK_NS / 4);
         check_phases(half / 2.0 + 0.25, 1'b0);
         if (half < 38) expect_bit("dout held", dout === held_code, 1'b1);
         if (half == 38) begin
-          check_code(inputs[conversion]);
+          check_code();
           held_code = dout;
         end
         if (half == 39) check_dvalid();
@@ -317,6 +403,7 @@ module tb_sar_controller;
   endtask
 
   initial begin
+    start_models();
     #0.2;
     assert_reset();
     #(2.5 * CLK_NS);
@@ -331,6 +418,16 @@ module tb_sar_controller;
     check_reset_state();
     release_reset();
     run_conversions(CONVERSIONS - 6);
+
+    // input coverage
+    checks++;
+    if (full_scale_codes == 0 || zero_codes == 0)
+      fail($sformatf("codes 1039 and 0 came %0d and %0d times", full_scale_codes, zero_codes));
+    checks++;
+    if (redundant_conversions == 0) fail("no conversion needed the redundant decision");
+    checks++;
+    if (analog.samples != SAMPLES || model.analog.samples != SAMPLES)
+      fail($sformatf("%0d and %0d inputs sampled, expected %0d", analog.samples, model.analog.samples, SAMPLES));
 
     $display("unknown_outputs = %0d", unknowns);
     $display("failures = %0d", failures);

@@ -10,6 +10,7 @@ from nsadc import timing
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "tb_sar_controller.sv"
+MODEL = ROOT / "model" / "nsadc_model.sv"
 RTL = [ROOT / "rtl" / "sar_controller.sv"]
 GATES = [ROOT / "build" / "controller" / "sar_controller.v", ROOT / "build" / "controller" / "cells.v"]
 FIGURES = ("failures", "unknown_outputs")
@@ -51,17 +52,17 @@ def simulate(sources) -> dict:
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
-    for source in sources:
+    for source in [BENCH, MODEL, *sources]:
         if not Path(source).is_file():
             raise BenchError(f"missing {source}")
     with tempfile.TemporaryDirectory() as work:
         image = Path(work) / "bench.vvp"
-        compiled = subprocess.run(["iverilog", "-g2012", *table_macros(), "-o", str(image), str(BENCH),
-                                   *map(str, sources)],
+        compiled = subprocess.run(["iverilog", "-g2012", *table_macros(), "-s", "tb_sar_controller",
+                                   "-o", str(image), str(BENCH), str(MODEL), *map(str, sources)],
                                   capture_output=True, text=True)
         if compiled.returncode != 0:
             raise BenchError(f"iverilog failed:\n{compiled.stderr[-2000:]}")
-        done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+        done = subprocess.run(["vvp", "-n", str(image)], cwd=work, capture_output=True, text=True, timeout=300)
     print(done.stdout[-4000:])
     return parse(done.stdout)
 

@@ -83,3 +83,16 @@ def test_spice_netlist_port_order_and_wire_loads():
     assert set(expected[2:]) <= set(loads)
     clock_pins = sum(line.split()[1:-1].count("CLK") for line in lines if line.startswith("x"))
     assert loads["CLK"] == f"{writer.WIRE_BASE_FF + writer.WIRE_PER_SINK_FF * clock_pins:g}f"
+
+
+@pytest.mark.parametrize("original, fault", [
+    ("assign decision = cmpp & ~cmpn;", "assign decision = cmpn & ~cmpp;"),
+    ("{6'd0, pos[5], 4'd0}", "{7'd0, pos[5], 3'd0}"),
+    ("assign index    = 4'(LAST_DECISION - slot);", "assign index    = 4'(LAST_DECISION - slot + 1);"),
+])
+def test_bench_checks_codes_against_the_model(tmp_path, original, fault):
+    text = logic_bench.RTL[0].read_text()
+    assert text.count(original) == 1
+    copy = tmp_path / "sar_controller.sv"
+    copy.write_text(text.replace(original, fault))
+    assert logic_bench.simulate([copy])["failures"] > 0
