@@ -45,10 +45,10 @@ cwiren outn 0 5f
 
 * TOP-PLATE COMMON MODE
 * The deck runs at the lowest and then at the highest common mode of the top plates at a
-* strobe in the converter bench over its three corners: 0.4753 V at fast_hot and 0.4817 V at
-* slow_cold (clean-clone CI run of commit 4487672; typ read 0.4791 to 0.4810 V). Both levels
-* are run at every corner.
-.param cm = 0.4753
+* strobe in the converter bench with the kickback neutralizer: 0.4816 V at fast_hot and
+* 0.4858 V at slow_cold (signoff sim runs of the converter bench of 2026-12-21, fast_hot
+* 0.4816 to 0.4848 V, slow_cold 0.4818 to 0.4858 V). Both levels are run at every corner.
+.param cm = 0.4816
 
 .options method=gear reltol=1e-4
 .save v(vsupply) v(cmpclk) v(outp) v(outn) v(qp) v(qn) v(topp) v(topn) i(vsupply)
@@ -59,7 +59,7 @@ let valid = 1
 let pass = 0
 while pass lt 2
   if pass eq 1
-    alterparam cm = 0.4817
+    alterparam cm = 0.4858
     reset
   end
   tran 5p 65n

@@ -174,6 +174,107 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 860 390 0 1 {name=l54 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 860 450 0 1 {name=l55 sig_type=std_logic lab=VSS}
 T {matches C1} 900 410 0 0 0.15 0.15 {}
+T {KICKBACK NEUTRALIZER} 200 560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 680 0 0 {name=M24
+l=0.5u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 650 0 1 {name=l105 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 280 680 0 0 {name=l106 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 320 710 0 1 {name=l107 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 320 680 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {gate-channel charge on INP, released as CLK rises, cancels the tail's pull on the top plates} 370 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 680 0 0 {name=M25
+l=0.5u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 650 0 1 {name=l109 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 680 680 0 0 {name=l110 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 720 710 0 1 {name=l111 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 720 680 0 1 {name=l112 sig_type=std_logic lab=VSS}
+T {matches M24} 770 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 820 0 0 {name=M26
+l=0.5u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 790 0 1 {name=l113 sig_type=std_logic lab=clkd}
+C {devices/lab_pin.sym} 280 820 0 0 {name=l114 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 320 850 0 1 {name=l115 sig_type=std_logic lab=clkd}
+C {devices/lab_pin.sym} 320 820 0 1 {name=l116 sig_type=std_logic lab=VSS}
+T {half on a clock delayed by two inverters, so the release straddles the tail's fall} 370 800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 820 0 0 {name=M27
+l=0.5u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 790 0 1 {name=l117 sig_type=std_logic lab=clkd}
+C {devices/lab_pin.sym} 680 820 0 0 {name=l118 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 720 850 0 1 {name=l119 sig_type=std_logic lab=clkd}
+C {devices/lab_pin.sym} 720 820 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {matches M26} 770 800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 640 0 0 {name=M28
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 610 0 1 {name=l121 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1080 640 0 0 {name=l122 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1120 670 0 1 {name=l123 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 1120 640 0 1 {name=l124 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 740 0 0 {name=M29
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 710 0 1 {name=l125 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 1080 740 0 0 {name=l126 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1120 770 0 1 {name=l127 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 740 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 640 0 0 {name=M30
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 610 0 1 {name=l129 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1280 640 0 0 {name=l130 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 1320 670 0 1 {name=l131 sig_type=std_logic lab=clkd}
+C {devices/lab_pin.sym} 1320 640 0 1 {name=l132 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 740 0 0 {name=M31
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 710 0 1 {name=l133 sig_type=std_logic lab=clkd}
+C {devices/lab_pin.sym} 1280 740 0 0 {name=l134 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 1320 770 0 1 {name=l135 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 740 0 1 {name=l136 sig_type=std_logic lab=VSS}
 T {SR LATCH} 1300 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=M12
 l=0.13u
