@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := bootstrap_switch gate_booster top_switch cdac comparator fida fir_network
 NETLISTS := $(patsubst %,build/spice/%.spice,$(LEAVES))
 
-.PHONY: all netlists controller decoder headroom deps test signoff clean layout figures convergence crossed
+.PHONY: all netlists controller decoder headroom deps test signoff clean layout figures convergence crossed flow
 
 all: netlists controller decoder layout
 
@@ -32,6 +32,12 @@ controller: build/spice/sar_controller.spice
 build/spice/sar_controller.spice: rtl/sar_controller.sv synth/sar_controller.tcl synth/netlist.py
 	@mkdir -p build/spice build/controller
 	TMPDIR=/tmp yosys -q -l build/controller/yosys.log -c synth/sar_controller.tcl
+
+# CONTROLLER THROUGH THE STOCK FLOW
+# The flow builds its own netlist from the RTL, so it needs no target of this file.
+flow:
+	rm -rf build/flow
+	flow/run.sh build/flow
 
 # TRIM DECODER
 decoder: build/spice/trim_decoder.spice
