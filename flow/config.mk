@@ -16,8 +16,10 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN AND PLACEMENT
+# At the platform's density of 0.65 the cells around the load clock gate took the
+# router 55 s to clear, against 36 s at 0.5.
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.65
+export PLACE_DENSITY = 0.5
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
 # CLOCK TREE

@@ -6,6 +6,10 @@ run=$(realpath -m "${1:?usage: flow/run.sh RUN_FOLDER}")
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 export NUM_CORES=$(nproc)
 
+# OpenMP threads that spin while one of them waits for a core shared with another
+# job took 100 s of CPU for a placement that needs 0.4 s, so they wait passively.
+export OMP_WAIT_POLICY=PASSIVE
+
 # The stock flow skips steps whose results look up to date, so every run starts empty.
 if [ -n "$(ls -A "$run" 2>/dev/null)" ]; then
   echo "run folder $run is not empty" >&2
