@@ -5,7 +5,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := bootstrap_switch gate_booster top_switch cdac comparator fida fir_network
 NETLISTS := $(patsubst %,build/spice/%.spice,$(LEAVES))
 
-.PHONY: all netlists controller decoder headroom deps test signoff clean layout figures convergence crossed flow
+.PHONY: all netlists controller decoder headroom deps test signoff clean layout figures convergence crossed \
+	flow linearity datasheet-figures
 
 all: netlists controller decoder layout
 
@@ -69,7 +70,7 @@ clean:
 # Each is minutes to hours of simulation at typical or at corners between the locked ones, so CI
 # does not run them.
 CONVERGENCE := coefficients/own coefficients/half fida/own fida/half \
-	transfer/own transfer/half transfer/tight convert/own convert/reference
+	transfer/own transfer/half transfer/tight model/own model/half convert/own convert/reference
 
 convergence: all
 	@mkdir -p build/convergence/runs
@@ -78,6 +79,25 @@ convergence: all
 
 crossed: all
 	python3 -m nsadc.crossed doc/crossed_corners.rst
+
+# The model bench at typ leaves its parameters for the model's long records.
+MODEL_RUN := build/runs/model
+RUN_DATE = $(shell date -u +%Y-%m-%d)
+
+$(MODEL_RUN)/spec/model/typ/model_parameters.json:
+	$(MAKE) all
+	rm -rf $(MODEL_RUN)
+	signoff sim signoff/nsadc.toml model --corner typ --samples 0 --out $(MODEL_RUN)
+
+linearity: $(MODEL_RUN)/spec/model/typ/model_parameters.json
+	python3 -m nsadc.linearity $(MODEL_RUN) doc/linearity.rst "signoff sim of the model bench at typ of $(RUN_DATE)"
+
+# The datasheet's curves come from a whole sign-off run (make signoff, or CI) and its label.
+SIGNOFF_RUN ?= build/signoff/nsadc
+SIGNOFF_LABEL ?= signoff run of $(RUN_DATE)
+
+datasheet-figures:
+	python3 -m nsadc.datasheet_figures $(SIGNOFF_RUN) doc/figures "$(SIGNOFF_LABEL)"
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

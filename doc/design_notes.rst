@@ -48,12 +48,13 @@ Comparator
   With both arrays in the reset pattern the in-situ trip point is within 0.1 mV of zero.
   With the TOPP halves on VSS and the TOPN halves on VREF it is above +1.15 mV.
 - Slowing the kick or weakening the pair would cost decision time or noise, so the fix
-  cancels the kick at the comparator. It was tried in scratch copies of the converter deck
-  (gear, reltol 1e-4, KLU, runs of 2026-12-21) and is not yet in the design: the converter
-  bench ran it at fast_hot and slow_cold only in a scratch clone (signoff sim, 2026-12-21):
-  largest residue 0.418 and 0.505 LSB, start-up 0 at both, the comparator row 1.42 ns.
-  The dummies raise the even part of the top-node capacitance from 0.065 to 4.8 fF, and
-  the strobe common mode to 0.4816 to 0.4858 V, so the comparator deck's levels must follow. Dummy NMOS devices with their gates on INP and INN
+  cancels the kick at the comparator, and it is now in the design (devices M24 to M31 of the
+  comparator). It was first tried in scratch copies of the converter deck (gear, reltol
+  1e-4, KLU, runs of 2026-12-21). The converter bench ran it at fast_hot and slow_cold in a
+  scratch clone (signoff sim, 2026-12-21): largest residue 0.418 and 0.505 LSB, start-up 0 at
+  both. The dummies raise the even part of the top-node capacitance from 0.065 to 4.8 fF, and
+  the strobe common mode to 0.4816 to 0.4858 V, so the comparator deck now runs at those two
+  levels (1.38 ns at slow_cold, signoff sim of 2026-12-21). Dummy NMOS devices with their gates on INP and INN
   hold channel charge while CLK is low and return it as CLK rises, which opposes the
   tail's pull. Half of the dummy area (1.5 um by 0.5 um a side) sits on CMPCLK itself and
   half on a copy delayed by two small inverters. One group alone releases its charge too
@@ -264,6 +265,14 @@ Controller
   a 0.52 ns step limit. In a copy of the model cards used for this diagnosis only, swigate=0
   ran through the ramp. The deck runs through at every corner at reltol 1e-4 (26 to 29 min
   of CPU for 860 ns), which it now uses.
+- In the stock OpenROAD flow the clock tree builder stopped at the inverter ahead of the SAR
+  register's clock gate, so the gated clock of its 22 flip-flops stayed on one net against
+  Liberty's fanout limit of 8. The flow now names clk, sar_clock and load_clock as the roots of
+  the tree, because naming roots also stops it from finding load_clock by itself. It leaves
+  out dummy loads, whose open outputs sit below Liberty's minimum load of 1 fF.
+- The placer's OpenMP threads spun while one of them waited for a core held by another job:
+  104 s of CPU and 21 s of wall time for a global placement that takes 0.4 s alone. The flow
+  script sets OMP_WAIT_POLICY to PASSIVE, which leaves the layout unchanged.
 
 ngspice
 -------
@@ -439,6 +448,12 @@ Simulation time of the block benches
   runs of 2026-12-21), as before. The plates lose a little perimeter
   against separate units, which moves the bank ratios by under 1 %, and the per-corner trim
   takes that up: typ still chooses code 8.
+- The transfer bench ran its 17 conversions at reltol 1e-5, which the distortion rows were
+  thought to need. At reltol 1e-4 (vntol 1 uV) the fitted cubic reads 25.1 uV at typ, against
+  21.9 uV at half of both and 22.2 uV at 0.3 of both, well within the 15 uV that the budget
+  allows, and HD3 moves from -91.7 dBc (reltol 1e-5) to -90.8 dBc. The bench now runs at
+  1e-4, in 8.3 minutes of CPU at typ instead of 13 to 15 (convergence runs of 2026-12-21,
+  made just before the comparator's kickback neutralizer went in).
 
 Converter bench
 ---------------
@@ -705,3 +720,64 @@ FIDA trim
   residue. The same deck stops there again, with its end moved to 921 ns as well, while a
   copy that ends at 20 ns and saves one node runs through. A scratch copy of the tap run at
   code 14 runs and gives G 16.84, G·β1 2.001 and G·β2γ 1.001. Not traced further yet.
+
+Real-number model
+-----------------
+
+The model is one SystemVerilog file. nsadc_analog follows the controller's phases and DAC
+controls as events and keeps every voltage differential at the top plates, as the comparator
+sees it. nsadc_sequencer makes the same phases from the conversion timing table, with reset and
+the clearing pass, and nsadc_model joins the two for long runs. nsadc.model writes the inputs,
+runs Icarus and reads the code, residue and vx of every counted conversion.
+
+- With every noise off, vx follows the loop equation within 1e-6 LSB, and the mean code of 64
+  conversions of a DC input is within 0.05 LSB of the fitted transfer (model tests).
+- The comparator's offset rides on the residue, so the loop shapes it like the quantization
+  error. A 12 LSB offset moves the mean code by 0.54 LSB with G*beta1 1.955 and G*beta2*gamma
+  1.000, and by the whole 12 LSB in a plain SAR.
+- Every noise source and the CDAC units draw from their own seeded stream. The controller changes
+  cmpclk and ph3 in different delta cycles of one time step, and a shared stream gave the two
+  copies of the model different numbers there.
+- The first model refused a negative FIDA gain. A FIDA wired inverted is a fault that the model
+  bench must show, so the model now takes any gain but zero and simulates the inverted taps.
+- 8256 conversions with every noise and the mismatch on take 7 to 10 s of CPU in Icarus 13.
+  Verilator 5.046 builds the same file and runs them in 0.2 s with equal codes.
+- The controller's testbench runs the controller on nsadc_analog beside a whole nsadc_model with
+  the same settings and seeds. Every DOUT, residue and vx must equal the model's, and the model's
+  phases must equal the controller's at every quarter slot, reset included.
+- The SNDR with 0.5 % CDAC unit mismatch depends strongly on the draw. With the plan's noise
+  figures, gains near the targets and the typ transfer, five seeds gave 82.6, 73.8, 76.6, 68.2
+  and 82.7 dB at OSR 8 (scratch model runs of 2026-12-21). The stretch row therefore takes the
+  worst of five fixed seeds, and the model bench prints each.
+
+Noise estimates
+---------------
+
+The model bench estimates each noise of the model from .noise at a frozen operating point of the
+real core, patched from nsadc_core and held in one phase state, because ngspice has no periodic
+noise analysis. Floating nodes are held at their levels by noiseless 10 Mohm resistors
+(noisy=0), boosted gate lines by 100 Mohm, and nodes that carry DC current by 1 kH inductors,
+all open in the integrated band.
+
+- The frozen operating points first held floating nodes with 1 Gohm. At fast_hot the
+  junctions and off switches leak about a nanoampere a node, so the top plates sat near
+  0.14 V and the FIDA outputs near 1.28 V, and the FIDA gain run read 0.41. The feeds are
+  now 10 Mohm and noiseless, which holds every node within millivolts.
+- A floating source across the FIDA reservoir cost about 10 s of CPU an operating point
+  and found none at slow_cold, and .nodeset made it fail at every corner. The reservoir is
+  now held as recharged and the outputs on VCM through inductors, and each node of the
+  FIDA's enable chain is pulled towards its level through 100 Mohm. The ph4 operating point
+  then converges at every corner.
+- With the top switch off in ph5, its channel noise moves charge onto the top plates at low
+  frequency, 31 % of the ph5 variance between 0.1 and 1 MHz at fast_hot. That is leakage
+  over a hold, so the ph5 charge is integrated from 1 MHz.
+- Under mismatch (typ, sample 8) DN - DP of the comparator kept its sign where the decision
+  changed, and a gain read at each input's own peak came out 8.5 instead of 4.4. Both inputs
+  are now read at the same instant.
+- Two thirds or more of the FIDA's frozen output noise comes from its two input switches
+  (2/0.3 um, gate on A), in series with the inverter gates. That noise adds with gm squared,
+  and gm falls by ten within a few ns of ph4, so its share is weighted by G(t) from the gain
+  run (0.36 to 0.38). Wider input switches would lower the FIDA noise.
+- The FIDA's noise is estimated at code 8, and its variance goes with G, so the model bench
+  scales it to the gain at the corner's trim code.
+

@@ -151,8 +151,9 @@ module nsadc_analog (
   endtask
 
   task automatic start();
-    if (!(lsb_v > 0.0) || !(share > 0.0) || !(g > 0.0) || !(gamma > 0.0))
-      $fatal(1, "lsb_v, share, g and gamma must be positive");
+    // A FIDA wired inverted has a negative g, and is simulated as such.
+    if (!(lsb_v > 0.0) || !(share > 0.0) || g == 0.0 || !(gamma > 0.0))
+      $fatal(1, "lsb_v, share and gamma must be positive, and g not zero");
     beta1 = g_beta1 / g;
     beta2 = g_beta2_gamma / (g * gamma);
     for (int stream = 0; stream < UNITS; stream++)

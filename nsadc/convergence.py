@@ -22,6 +22,7 @@ SETTINGS = {
     "coefficients": {"own": {}, "half": {"NSADC_TOLERANCE_SCALE": "0.5"}},
     "fida": {"own": {}, "half": {"NSADC_TOLERANCE_SCALE": "0.5"}},
     "transfer": {"own": {}, "half": {"NSADC_TOLERANCE_SCALE": "0.5"}, "tight": {"NSADC_TOLERANCE_SCALE": "0.3"}},
+    "model": {"own": {}, "half": {"NSADC_TOLERANCE_SCALE": "0.5"}},
     # the trim search keeps its own options, which its benches' pairs hold, so the codes
     # compare the converter's options alone
     "convert": {"own": {}, "reference": {"NSADC_CONVERT_OPTIONS": "reference"}},
@@ -43,6 +44,8 @@ ALLOWED = {
     "loop_error_lsb": (0.02, "a tenth of the 0.2 LSB of loop_equation"),
     "reset_clear_mv": (0.1, "a tenth of the 1 mV to which reset must clear the FIR and top plates"),
     "power_uw": (16.0, "a tenth of the 160 uW of power"),
+    "sndr_osr8_db": (7.2, "a tenth of the 72 dB of sndr_osr8"),
+    "sndr_osr16_db": (7.8, "a tenth of the 78 dB of sndr_osr16"),
 }
 RELATIVE = {"stf", "k", "lsb_mv"}
 SERIES = {"codes": 0, "residues_lsb": 0.1}   # series figure: largest move allowed per conversion

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nsadc import coefficients_bench, convert, cosim, sim, timing
+from nsadc import coefficients_bench, convert, cosim, model, sim, timing
 
 CONVERSIONS = 10
 RAMP_NS = 100.0
@@ -54,6 +54,10 @@ OPTIONS_VARIABLE = "NSADC_CONVERT_OPTIONS"
 # comparator's latch nodes parted, and a run at reltol 8e-5 went through. Such a run of the bench set is
 # repeated once at this tighter set, and the bench prints the set that it used.
 FALLBACK_OPTIONS = "method=gear reltol=8e-5 klu"
+# Every slow_cold run of the bench set so far has stopped so (at 801.18 ns, and at 3261.2 ns
+# with the comparator's kickback neutralizer; signoff sim runs of 2026-12-21), so that corner
+# starts at the fallback set instead of paying for a stopped run first.
+FALLBACK_CORNERS = ("slow_cold",)
 # ngspice drops trtol to 1 for any XSPICE device, which would tighten the truncation error of
 # the whole analog core sevenfold; the bridges need no such care, so trtol stays at its default.
 TRTOL = 7
@@ -78,12 +82,16 @@ CLEARED_PAIRS = {"top": ("topp", "topn"), "cres1": ("cres1p", "cres1n"), "cres2"
                  "cd": ("cdp", "cdn")}
 
 
-def option_sets() -> list:
+def option_sets(corner: str) -> list:
     """Option sets to try in turn: the chosen set, then the fallback for the bench set."""
     name = os.environ.get(OPTIONS_VARIABLE, "bench")
     if name not in OPTION_SETS:
         raise KeyError(f"{OPTIONS_VARIABLE}={name!r} names no option set")
-    return [OPTION_SETS[name]] + ([FALLBACK_OPTIONS] if name == "bench" else [])
+    if name != "bench":
+        return [OPTION_SETS[name]]
+    if corner in FALLBACK_CORNERS:
+        return [FALLBACK_OPTIONS]
+    return [OPTION_SETS[name], FALLBACK_OPTIONS]
 
 
 def stop_time_ns(message: str) -> float:
@@ -98,7 +106,7 @@ def run_converter(corner: dict, code: int, controller: str, top_level: str) -> t
     """Output of the converter deck, the option set it ran at, and the stop instants (ns) of
     the runs before it. Each run keeps its own log: convert, then convert_fallback."""
     stops = []
-    *first, last = option_sets()
+    *first, last = option_sets(corner["name"])
     for option_set in first:
         try:
             return sim.run(deck(corner, code, controller, top_level, option_set), "convert", DECK_TIMEOUT_S), \
@@ -477,6 +485,16 @@ def main() -> int:
         print(f"clear_{name}_mv = {value * 1e3:.4f}")
     print(f"reset_clear_mv = {worst_clearing(result['clearing']) * 1e3:.4f}")
 
+    # MODEL
+    # The model converts the sampled inputs from a cleared FIR, with this bench's own trim
+    # search and transfer, noiseless as the transistors are in a transient.
+    parameters = model.converter_parameters(lsb, transfer["stf"], transfer["k"], chosen["gain"],
+                                            chosen["g_beta1"], chosen["g_beta2_gamma"])
+    modelled = model.run(parameters, result["vin"], folder / "model")
+    model_codes = np.asarray(modelled["codes"])
+    print("model_codes = " + " ".join(str(int(code)) for code in model_codes))
+    print(f"model_error_lsb = {convert.model_error(result['codes'], model_codes):.4g}")
+
     # POWER
     logic = None
     if "controller" in outputs:
@@ -492,6 +510,6 @@ def main() -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sim.SimulationError, cosim.SplitError, ValueError, KeyError) as error:
+    except (sim.SimulationError, cosim.SplitError, model.ModelError, ValueError, KeyError) as error:
         print(f"convert bench failed: {error}", file=sys.stderr)
         sys.exit(1)

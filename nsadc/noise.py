@@ -36,6 +36,7 @@ BOOST_FEED_OHM = 1e8        # a boosted line leaks nanoamperes through its prote
 FEED_HENRY = 1e3
 NOMINAL_CODE = 8
 FIDA_START_NS = 5.0
+FIDA_CLEAR_NS = 10.0        # ph3 settles the FIR within a nanosecond
 FIDA_TIMES_NS = (0.25, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8, 12, 16, 24, 32, 44, 60)
 
 FIR_NODES = ("r1p", "r1n", "r2p", "r2n", "dp", "dn")
@@ -548,14 +549,14 @@ def measure_fida_gain() -> dict:
     """
     vdd = sim.corner()["vdd"]
     width = (timing.PHASES["ph4"][1] - timing.PHASES["ph4"][0]) * timing.CLK_NS
-    clear = (timing.PHASES["ph3"][1] - timing.PHASES["ph3"][0]) * timing.CLK_NS
+    clear = FIDA_CLEAR_NS
     windows = []
     start = FIDA_START_NS
     for _ in range(2):
         windows.append(((start, start + clear), (start + clear + 10.0, start + clear + 10.0 + width)))
         start += clear + width + 20.0
     (clear1, first), (clear2, second) = windows
-    swap_ns = clear2[0] - 5.0
+    swap_ns = clear2[0] + 2.0
     measures = [("vres1", "tops", first[0] - 1), ("before1", "cres1", first[0] - 1),
                 ("after1", "cres1", first[1] + 5), ("vres2", "tops", second[0] - 1),
                 ("before2", "cres1", second[0] - 1), ("after2", "cres1", second[1] + 5)]

@@ -12,8 +12,9 @@ FRACTION = 0.9
 TONE_DBFS = -1.0
 TRIM_CODE = 8               # ph4 is held low throughout, so the FIDA never acts
 
-# A -85 dBc cubic leaves about 38 uV after the best line, so nodes are solved to 1 uV.
-OPTIONS = {"reltol": 1e-5, "vntol": 1e-6}
+# A -85 dBc cubic leaves about 38 uV after the best line. At reltol 1e-4 and vntol 1 uV the
+# fitted cubic moves by 3 uV against a run at half of both, within the 15 uV allowed.
+OPTIONS = {"reltol": 1e-4, "vntol": 1e-6}
 
 # READ-OUT INSTANTS (slots)
 STAGES = {
@@ -127,7 +128,7 @@ def staircase(points: int = POINTS, fraction: float = FRACTION) -> np.ndarray:
     return np.linspace(-fraction - step, fraction, points + 1) * core.FULL_SCALE_V
 
 
-def measure_static(stf: float, lsb_v: float) -> dict:
+def measure_static(stf: float, lsb_v: float, points: int = POINTS) -> dict:
     """Quantizer input at each stage of POINTS conversions across +-FRACTION of full scale,
     with the DAC driven to the code that an ideal SAR reaches from STF and LSB.
 
@@ -135,7 +136,7 @@ def measure_static(stf: float, lsb_v: float) -> dict:
     with the drawn FIR network, and each later one keeps about 0.04 % of the step from
     the level before it, so a warm-up conversion is converted first and not read.
     """
-    levels = list(staircase(POINTS, FRACTION))
+    levels = list(staircase(points, FRACTION))
     decisions = [sar_decisions(stf * level / lsb_v) for level in levels]
     codes = [timing.decision_code(bits) for bits in decisions]
     vdd = sim.corner()["vdd"]
@@ -145,7 +146,8 @@ def measure_static(stf: float, lsb_v: float) -> dict:
     measures = [(f"{stage}_c{k}", "tops", core.at_ns(k, slot)) for k in read for stage, slot in STAGES.items()]
     stop = core.at_ns(len(levels) - 1, STAGES["residue"] + 0.1)
     control = "\n".join([core.SAVES] + core.transient(stop, measures))
-    output = sim.run(core.deck("static transfer through whole conversions", body, control, OPTIONS), "static")
+    output = sim.run(core.deck("static transfer through whole conversions", body, control, OPTIONS),
+                     "static" if points == POINTS else f"static{points}")
     values = sim.figures(output, [name for name, _, _ in measures])
     stages = {stage: np.array([values[f"{stage}_c{k}"] for k in read]) for stage in STAGES}
     return {"levels": np.array(levels[1:]), "codes": np.array(codes[1:]), "stages": stages}

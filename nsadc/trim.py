@@ -141,6 +141,10 @@ def search(measure_gain, measure_taps, beta1_guess: float, beta2_gamma_guess: fl
             break
         gain, g_beta1, g_beta2_gamma = _finite(f"taps at code {code}", measure_taps(code))
         taps[code] = {"gain": gain, "g_beta1": g_beta1, "g_beta2_gamma": g_beta2_gamma}
+        # A FIDA that inverts has no gain curve to search on, so its first taps are
+        # returned as measured and fail every row that holds them.
+        if gain <= 0:
+            return _result(code, taps, gains)
         code = best_code(curve(), g_beta1 / gain, g_beta2_gamma / gain)
         # a line through the ends cannot show the bend next to them
         if not use_prior and len({**gains, **taps}) == 2 and code in taps:
@@ -159,6 +163,10 @@ def search(measure_gain, measure_taps, beta1_guess: float, beta2_gamma_guess: fl
             gain, g_beta1, g_beta2_gamma = _finite(f"taps at code {near}", measure_taps(near))
             taps[near] = {"gain": gain, "g_beta1": g_beta1, "g_beta2_gamma": g_beta2_gamma}
     code = min(taps, key=lambda known: worst_error(taps[known]["g_beta1"], taps[known]["g_beta2_gamma"]))
+    return _result(code, taps, gains)
+
+
+def _result(code: int, taps: dict, gains: dict) -> dict:
     chosen = taps[code]
     return {
         "code": code,

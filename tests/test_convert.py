@@ -404,7 +404,7 @@ def test_a_stop_of_the_bench_set_is_run_again_at_the_fallback(monkeypatch):
     monkeypatch.delenv(convert_bench.OPTIONS_VARIABLE, raising=False)
     stop = convert_bench.sim.SimulationError("convert: doAnalyses: TRAN:  Timestep too small; time = 8.0118e-07")
     seen = fake_runs(monkeypatch, [stop, "done"])
-    output, option_set, stops = convert_bench.run_converter({}, 8, "", "")
+    output, option_set, stops = convert_bench.run_converter({"name": "typ"}, 8, "", "")
     assert output == "done" and option_set == convert_bench.FALLBACK_OPTIONS
     assert seen == [convert_bench.OPTION_SETS["bench"], convert_bench.FALLBACK_OPTIONS]
     assert stops == [pytest.approx(801.18)]
@@ -414,18 +414,28 @@ def test_other_failures_and_a_second_stop_are_errors(monkeypatch):
     monkeypatch.delenv(convert_bench.OPTIONS_VARIABLE, raising=False)
     fake_runs(monkeypatch, [convert_bench.sim.SimulationError("convert: ngspice exited 1")])
     with pytest.raises(convert_bench.sim.SimulationError):
-        convert_bench.run_converter({}, 8, "", "")
+        convert_bench.run_converter({"name": "typ"}, 8, "", "")
     stop = convert_bench.sim.SimulationError("convert: Timestep too small; time = 1.5e-07, timestep = 1e-21")
     fake_runs(monkeypatch, [stop, stop])
     with pytest.raises(convert_bench.sim.SimulationError):
-        convert_bench.run_converter({}, 8, "", "")
+        convert_bench.run_converter({"name": "typ"}, 8, "", "")
+
+
+def test_slow_cold_starts_at_the_fallback(monkeypatch):
+    monkeypatch.delenv(convert_bench.OPTIONS_VARIABLE, raising=False)
+    seen = fake_runs(monkeypatch, ["done"])
+    output, option_set, stops = convert_bench.run_converter({"name": "slow_cold"}, 8, "", "")
+    assert seen == [convert_bench.FALLBACK_OPTIONS] and stops == []
+    fake_runs(monkeypatch, [convert_bench.sim.SimulationError("convert: Timestep too small; time = 1e-07")])
+    with pytest.raises(convert_bench.sim.SimulationError):
+        convert_bench.run_converter({"name": "slow_cold"}, 8, "", "")
 
 
 def test_the_reference_set_has_no_fallback(monkeypatch):
     monkeypatch.setenv(convert_bench.OPTIONS_VARIABLE, "reference")
     fake_runs(monkeypatch, [convert_bench.sim.SimulationError("convert: timestep too small")])
     with pytest.raises(convert_bench.sim.SimulationError):
-        convert_bench.run_converter({}, 8, "", "")
+        convert_bench.run_converter({"name": "typ"}, 8, "", "")
 
 
 def test_stop_instant_is_read_from_the_message():
@@ -433,3 +443,18 @@ def test_stop_instant_is_read_from_the_message():
         == pytest.approx(801.18)
     with pytest.raises(convert_bench.sim.SimulationError):
         convert_bench.stop_time_ns("convert: timestep too small")
+
+
+def test_model_error_is_the_largest_difference_after_start_up():
+    codes = [500, 510, 520, 521, 519, 530, 540, 541, 542, 543]
+    model_codes = [400, 300, 520, 522, 517, 530, 540, 541, 542, 543]
+    assert convert.model_error(codes, model_codes) == 2
+    assert convert.model_error(model_codes, codes) == 2
+    assert convert.model_error(codes, codes) == 0
+
+
+def test_model_error_needs_matching_records():
+    with pytest.raises(ValueError):
+        convert.model_error([1, 2, 3, 4], [1, 2, 3])
+    with pytest.raises(ValueError):
+        convert.model_error([1, 2], [1, 2])

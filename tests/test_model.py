@@ -213,3 +213,16 @@ def test_parse_reads_lines():
 def test_parse_rejects_short_or_garbled_output(text):
     with pytest.raises(model.ModelError):
         model.parse(text, 2)
+
+
+def test_an_inverting_fida_follows_the_loop_equation_with_its_signs(tmp_path):
+    inputs = np.linspace(-0.3, 0.3, 48)
+    inverted = model.run(settings(g=-G, g_beta1=-G_BETA1, g_beta2_gamma=-G_BETA2_GAMMA), inputs, tmp_path)
+    r = np.concatenate([[0.0, 0.0], inverted["residues_v"]])
+    predicted = LSB_V * poly(inputs) - G_BETA1 * r[1:-1] + G_BETA2_GAMMA * r[:-2]
+    assert np.max(np.abs(inverted["vx_v"] - predicted)) / LSB_V < 1e-6
+
+
+def test_a_zero_gain_is_fatal(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.run(settings(g=0.0), [0.0] * 4, tmp_path)

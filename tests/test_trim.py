@@ -205,3 +205,15 @@ def test_search_on_the_prior_makes_no_gain_run_and_finds_the_code(scale, tilt):
     assert result["code"] == brute_force()
     assert result["end_gains"] == {}
     assert 1 <= len(calls) <= trim.MAX_TAP_RUNS
+
+
+def test_an_inverting_fida_ends_the_search_at_its_first_taps():
+    _, measure_taps, calls, _ = fida()
+
+    def inverted(code):
+        return tuple(-value for value in measure_taps(code))
+
+    found = trim.search(None, inverted, 0.1218, 0.0625, use_prior=True)
+    assert len(calls) == 1
+    assert found["gain"] < 0 and found["g_beta1"] < 0 and found["g_beta2_gamma"] < 0
+    assert found["error"] > 1.9
