@@ -84,6 +84,8 @@ module tb_sar_controller;
     unit.comparator_offset_v = COMPARATOR_OFFSET_V; \
     unit.comparator_noise_v = COMPARATOR_NOISE_V; \
     unit.cdac_unit_sigma = 0.005; \
+    unit.start_residue1_v = 0.0; \
+    unit.start_residue2_v = 0.0; \
     unit.cdac_seed = 17; \
     unit.noise_seed = 29; \
     unit.inputs = INPUT_FILE; \

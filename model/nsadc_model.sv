@@ -31,6 +31,7 @@ module nsadc_analog (
   real top_noise_v, ph5_noise_v, cres1_noise_v, cres2_noise_v, cd_noise_v, fida_noise_v;
   real comparator_offset_v, comparator_noise_v;
   real cdac_unit_sigma;
+  real start_residue1_v, start_residue2_v;   // residues of the two conversions before the first
   longint cdac_seed, noise_seed;
   string inputs;
 
@@ -122,6 +123,8 @@ module nsadc_analog (
     comparator_offset_v = real_setting("comparator_offset_v");
     comparator_noise_v = real_setting("comparator_noise_v");
     cdac_unit_sigma = real_setting("cdac_unit_sigma");
+    start_residue1_v = real_setting("start_residue1_v");
+    start_residue2_v = real_setting("start_residue2_v");
     cdac_seed = integer_setting("cdac_seed");
     noise_seed = integer_setting("noise_seed");
     if (!$value$plusargs("inputs=%s", inputs)) $fatal(1, "missing +inputs");
@@ -201,8 +204,15 @@ module nsadc_analog (
     if (fell[PHT]) noise(TOP, top_noise_v, top_v);
 
     // input switches open
+    // The first sample loads the FIR as the two residues before it left it, so that a run can
+    // take up a transistor run's state; both are 0 after a reset.
     if (fell[SAMPLE]) begin
       if ($fscanf(input_file, "%f", vin_v) != 1) $fatal(1, "%s has no input left", inputs);
+      if (samples == 0) begin
+        cres1_v += g * start_residue1_v;
+        cres2_v += g * start_residue1_v;
+        cd_v += gamma * g * start_residue2_v;
+      end
       samples++;
       top_v = lsb_v * transfer_lsb(vin_v) / share + top_v;
     end

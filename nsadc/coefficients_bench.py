@@ -329,7 +329,9 @@ def measure_transfer(code: int, options=None) -> dict:
         raise sim.SimulationError(f"decision step of the wrong sign: {lsb_v} V")
     if not stf > 0:
         raise sim.SimulationError(f"input transfer of the wrong sign: STF {stf}")
-    return {"stf": stf, "k": k, "lsb_v": lsb_v}
+    # the quantizer input with zero input and the FIR empty, from the two opposite inputs
+    offset_v = 0.5 * (values["vx_c0"] + values["vx_c1"])
+    return {"stf": stf, "k": k, "lsb_v": lsb_v, "offset_v": offset_v}
 
 
 # TRIM SEARCH

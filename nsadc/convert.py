@@ -84,15 +84,13 @@ def loop_error(vx, vin, vres, stf: float, g_beta1: float, g_beta2_gamma: float, 
     return float(np.max(np.abs(vx[2:] - predicted)) / lsb)
 
 
-def model_error(codes, model_codes, startup: int = STARTUP) -> float:
-    """Largest code difference between the transistors and the model after start-up."""
+def model_error(codes, model_codes) -> float:
+    """Largest code difference between the transistors and the model, conversion by conversion."""
     codes = np.asarray(codes, dtype=float)
     model_codes = np.asarray(model_codes, dtype=float)
-    if codes.shape != model_codes.shape:
+    if codes.shape != model_codes.shape or codes.size == 0:
         raise ValueError(f"{codes.size} codes against {model_codes.size} from the model")
-    if codes.size <= startup:
-        raise ValueError(f"{codes.size} conversions leave none after start-up")
-    return float(np.max(np.abs(codes[startup:] - model_codes[startup:])))
+    return float(np.max(np.abs(codes - model_codes)))
 
 
 def average_power(time, supplies) -> float:

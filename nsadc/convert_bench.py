@@ -486,14 +486,22 @@ def main() -> int:
     print(f"reset_clear_mv = {worst_clearing(result['clearing']) * 1e3:.4f}")
 
     # MODEL
-    # The model converts the sampled inputs from a cleared FIR, with this bench's own trim
-    # search and transfer, noiseless as the transistors are in a transient.
+    # The model converts the sampled inputs after start-up from the FIR that the transistors'
+    # last two residues left, with this bench's own trim search, transfer and offset, and no
+    # noise, as the transistors have none in a transient. One flipped decision moves the next
+    # two codes, so a model that starts from reset would not follow the transistor run.
+    settled = slice(convert.STARTUP, CONVERSIONS)
+    line = [transfer["offset_v"] / lsb, transfer["stf"] / lsb]
     parameters = model.converter_parameters(lsb, transfer["stf"], transfer["k"], chosen["gain"],
-                                            chosen["g_beta1"], chosen["g_beta2_gamma"])
-    modelled = model.run(parameters, result["vin"], folder / "model")
+                                            chosen["g_beta1"], chosen["g_beta2_gamma"], line)
+    parameters.update(start_residue1_v=result["residues"][convert.STARTUP - 1],
+                      start_residue2_v=result["residues"][convert.STARTUP - 2])
+    modelled = model.run(parameters, result["vin"][settled], folder / "model")
     model_codes = np.asarray(modelled["codes"])
     print("model_codes = " + " ".join(str(int(code)) for code in model_codes))
-    print(f"model_error_lsb = {convert.model_error(result['codes'], model_codes):.4g}")
+    print("model_residues_lsb = " + " ".join(f"{value / lsb:.3f}" for value in modelled["residues_v"]))
+    print(f"transfer_offset_lsb = {transfer['offset_v'] / lsb:.4f}")
+    print(f"model_error_lsb = {convert.model_error(result['codes'][settled], model_codes):.4g}")
 
     # POWER
     logic = None

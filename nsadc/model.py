@@ -13,7 +13,8 @@ SOURCE = logic_bench.ROOT / "model" / "nsadc_model.sv"
 
 REAL_PARAMETERS = ("lsb_v", "c0", "c1", "c2", "c3", "share", "g", "g_beta1", "g_beta2_gamma", "gamma",
                    "top_noise_v", "ph5_noise_v", "cres1_noise_v", "cres2_noise_v", "cd_noise_v", "fida_noise_v",
-                   "comparator_offset_v", "comparator_noise_v", "cdac_unit_sigma")
+                   "comparator_offset_v", "comparator_noise_v", "cdac_unit_sigma",
+                   "start_residue1_v", "start_residue2_v")
 SEED_PARAMETERS = ("cdac_seed", "noise_seed")
 PARAMETERS = REAL_PARAMETERS + SEED_PARAMETERS
 

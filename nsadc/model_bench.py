@@ -53,6 +53,8 @@ def parameters(chosen: dict, transfer: dict, polynomial, estimates: dict) -> dic
         "gamma": GAMMA,
         "comparator_offset_v": estimates["comparator_offset_v"],
         "cdac_unit_sigma": 0.0,
+        "start_residue1_v": 0.0,
+        "start_residue2_v": 0.0,
         "cdac_seed": CDAC_SEED,
         "noise_seed": NOISE_SEED,
     }

@@ -445,9 +445,9 @@ def test_stop_instant_is_read_from_the_message():
         convert_bench.stop_time_ns("convert: timestep too small")
 
 
-def test_model_error_is_the_largest_difference_after_start_up():
-    codes = [500, 510, 520, 521, 519, 530, 540, 541, 542, 543]
-    model_codes = [400, 300, 520, 522, 517, 530, 540, 541, 542, 543]
+def test_model_error_is_the_largest_difference():
+    codes = [520, 521, 519, 530, 540, 541, 542, 543]
+    model_codes = [520, 522, 517, 530, 540, 541, 542, 543]
     assert convert.model_error(codes, model_codes) == 2
     assert convert.model_error(model_codes, codes) == 2
     assert convert.model_error(codes, codes) == 0
@@ -457,4 +457,4 @@ def test_model_error_needs_matching_records():
     with pytest.raises(ValueError):
         convert.model_error([1, 2, 3, 4], [1, 2, 3])
     with pytest.raises(ValueError):
-        convert.model_error([1, 2], [1, 2])
+        convert.model_error([], [])

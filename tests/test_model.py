@@ -226,3 +226,12 @@ def test_an_inverting_fida_follows_the_loop_equation_with_its_signs(tmp_path):
 def test_a_zero_gain_is_fatal(tmp_path):
     with pytest.raises(model.ModelError):
         model.run(settings(g=0.0), [0.0] * 4, tmp_path)
+
+
+def test_a_run_takes_up_the_state_of_an_earlier_one(tmp_path, ramp):
+    later = model.run(settings(start_residue1_v=ramp["residues_v"][1], start_residue2_v=ramp["residues_v"][0]),
+                      RAMP[2:], tmp_path)
+    assert np.array_equal(later["codes"], ramp["codes"][2:])
+    assert np.allclose(later["residues_v"], ramp["residues_v"][2:], atol=1e-12)
+    cold = model.run(settings(), RAMP[2:], tmp_path / "cold")
+    assert not np.allclose(cold["vx_v"][:2], ramp["vx_v"][2:4], atol=1e-6)
