@@ -454,6 +454,15 @@ Simulation time of the block benches
   allows, and HD3 moves from -91.7 dBc (reltol 1e-5) to -90.8 dBc. The bench now runs at
   1e-4, in 8.3 minutes of CPU at typ instead of 13 to 15 (convergence runs of 2026-12-21,
   made just before the comparator's kickback neutralizer went in).
+- The model bench and the model's planted fault added about 60 core-minutes to CI (model bench
+  8 to 11 minutes of CPU a corner in the CI trial run of 2026-12-21, half of it the static
+  transfer through seven whole conversions), and a CI run on eight cores took 255
+  core-minutes before the faults. The model bench now fits its cubic to five conversions and
+  reads HD2 and HD3 from the cubic. The fida bench's eight mismatch samples at typ are judged
+  on the trimmed gain alone, so they now search on the prior gain curve, as the coefficients
+  bench does, and skip the runs at codes 0, 8 and 15 (about 4.3 minutes a sample before).
+  The converter at slow_cold stopped at reltol 1e-4 in every run and was rerun at 8e-5, so
+  that corner now starts at 8e-5.
 
 Converter bench
 ---------------

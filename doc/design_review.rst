@@ -254,4 +254,8 @@ results table of the README.
      - minor
      - The model starts from the transistor run's residues and takes that corner's STF, LSB,
        offset and coefficients.
-     - Waits for the model (model_agreement).
+     - model_agreement at every corner: the converter bench runs the model over the eight
+       conversions after start-up from the FIR that the two residues before them left, with
+       its own trim search, transfer and offset. Codes 2 LSB apart at most at every corner
+       (the model from reset in the CI trial run of commit 5319a45, and the same from the
+       transistor state, recomputed from that run's waveforms), at the limit.

@@ -23,6 +23,16 @@ LEVELS_DBFS = (-80, -70, -60, -50, -40, -30, -20, -12, -6, -3, -1)
 GAIN_CODES = {"gain_code0": 0, "gain_nominal_code": 8, "gain_code15": 15}
 
 
+def finish(figure, axis, title: str, path: Path, legend: bool = True):
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    if legend:
+        axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
 def bench_folder(run: Path, bench: str, corner: str) -> Path:
     folder = run / "spec" / bench / corner
     if not (folder / "command.log").is_file():
@@ -59,11 +69,7 @@ def spectrum_figure(parameters: dict, folder: Path, label: str, path: Path):
     axis.set_ylim(-160, 5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dBFS (Hann, 8192 points)")
-    axis.set_title(f"Model output spectrum at -1 dBFS, typ ({label})", fontsize=9)
-    axis.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    finish(figure, axis, f"Model output spectrum at -1 dBFS, typ ({label})", path, legend=False)
 
 
 def level_figure(parameters: dict, folder: Path, label: str, path: Path):
@@ -77,12 +83,7 @@ def level_figure(parameters: dict, folder: Path, label: str, path: Path):
         axis.plot(LEVELS_DBFS, values, "o-", label=f"OSR {osr}")
     axis.set_xlabel("input level (dBFS)")
     axis.set_ylabel("SNDR (dB)")
-    axis.set_title(f"Model SNDR against input level, typ ({label})", fontsize=9)
-    axis.grid(True)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    finish(figure, axis, f"Model SNDR against input level, typ ({label})", path)
     return curves
 
 
@@ -97,12 +98,7 @@ def gain_figure(run: Path, label: str, path: Path):
     axis.axhspan(14.5, 17.5, alpha=0.12, color="green", label="trimmed range")
     axis.set_xlabel("trim code")
     axis.set_ylabel("FIDA gain")
-    axis.set_title(f"FIDA gain against trim code, extracted FIDA ({label})", fontsize=9)
-    axis.grid(True)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    finish(figure, axis, f"FIDA gain against trim code, extracted FIDA ({label})", path)
 
 
 def transfer_figure(run: Path, label: str, path: Path):
@@ -120,12 +116,7 @@ def transfer_figure(run: Path, label: str, path: Path):
         axis.plot(levels, error, "o-", label=corner)
     axis.set_xlabel("differential input (V)")
     axis.set_ylabel("error from the best line (LSB)")
-    axis.set_title(f"Static transfer through whole conversions ({label})", fontsize=9)
-    axis.grid(True)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    finish(figure, axis, f"Static transfer through whole conversions ({label})", path)
 
 
 def main(argv):

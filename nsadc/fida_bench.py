@@ -17,14 +17,20 @@ def gains_at(codes, known: dict) -> dict:
 
 
 def main() -> int:
+    # A mismatch sample is judged on the trimmed gain alone, so it searches on the prior gain
+    # curve, as the coefficients bench does, and leaves out the runs at fixed codes.
+    sample = bool(sim.corner()["seed"])
     try:
-        chosen = trim_search()
-        gains = gains_at((0, 15, NOMINAL_CODE), chosen["gains"])
+        chosen = trim_search(use_prior=sample)
+        gains = {} if sample else gains_at((0, 15, NOMINAL_CODE), chosen["gains"])
     except (sim.SimulationError, ValueError, RuntimeError) as error:
         print(f"fida bench failed: {error}", file=sys.stderr)
         return 1
     print(f"trim_code = {chosen['code']}")
     print(f"gain = {chosen['gain']:.4f}")
+    if sample:
+        print(f"cpu_s = {sim.cpu_seconds():.1f}")
+        return 0
     print(f"gain_nominal_code = {gains[NOMINAL_CODE]['gain']:.4f}")
     print(f"gain_code0 = {gains[0]['gain']:.4f}")
     print(f"gain_code15 = {gains[15]['gain']:.4f}")

@@ -8,9 +8,9 @@ import numpy as np
 
 from nsadc import coefficients_bench, model, noise, sim, sndr, timing, transfer_bench
 
-# Seven whole conversions fit the cubic of the static transfer that the model samples through.
+# Five whole conversions fit the cubic of the static transfer that the model samples through.
 # The distortion rows keep their own 17 in the transfer bench.
-STATIC_POINTS = 7
+STATIC_POINTS = 5
 WARM_UP = 64                # conversions before the record, while the FIR settles
 FULL_SCALE_V = 1.0          # differential peak
 GAMMA = 0.5                 # Cres2 and Cd are both 62 units
@@ -34,6 +34,17 @@ def transfer_polynomial(levels, output_lsb) -> np.ndarray:
     if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(output_lsb))):
         raise ValueError("the static transfer holds a value that is not finite")
     return np.polynomial.polynomial.polyfit(levels, output_lsb, 3)
+
+
+def cubic_harmonics(polynomial, amplitude: float) -> tuple:
+    """HD2 and HD3 in dBc of a sine of AMPLITUDE through c0 + c1 x + c2 x^2 + c3 x^3."""
+    _, c1, c2, c3 = (float(value) for value in polynomial)
+    fundamental = abs(c1 * amplitude + 0.75 * c3 * amplitude ** 3)
+    if not fundamental > 0:
+        raise ValueError("the static transfer has no gain")
+    second = abs(0.5 * c2 * amplitude ** 2)
+    third = abs(0.25 * c3 * amplitude ** 3)
+    return tuple(20 * math.log10(max(value, 1e-300) / fundamental) for value in (second, third))
 
 
 def tone_inputs(dbfs: float = sndr.TONE_DBFS, points: int = sndr.POINTS) -> np.ndarray:
@@ -93,8 +104,7 @@ def main() -> int:
     lsb_v = transfer["lsb_v"]
     output_lsb = static["codes"] - timing.CODE_MID + static["stages"]["residue"] / lsb_v
     polynomial = transfer_polynomial(static["levels"], output_lsb)
-    amplitude = FULL_SCALE_V * 10 ** (transfer_bench.TONE_DBFS / 20)
-    hd2, hd3 = transfer_bench.harmonics(static["levels"], output_lsb, amplitude)
+    hd2, hd3 = cubic_harmonics(polynomial, FULL_SCALE_V * 10 ** (sndr.TONE_DBFS / 20))
 
     nominal = parameters(chosen, transfer, polynomial, estimates)
     (sim.workdir() / PARAMETERS_FILE).write_text(json.dumps(nominal, indent=1))

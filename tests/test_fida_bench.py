@@ -30,3 +30,27 @@ def test_failed_measurement_propagates(monkeypatch):
 
 def test_nominal_code_is_a_trim_code():
     assert fida_bench.NOMINAL_CODE in range(16)
+
+
+@pytest.mark.parametrize("seed, prior", [("", False), ("3", True)])
+def test_a_mismatch_sample_searches_on_the_prior_and_skips_fixed_codes(monkeypatch, capsys, seed, prior):
+    searches, measured = [], []
+    monkeypatch.setattr(fida_bench.sim, "corner", lambda: {"seed": seed})
+    monkeypatch.setattr(fida_bench.sim, "cpu_seconds", lambda: 1.0)
+
+    def trim_search(use_prior=False):
+        searches.append(use_prior)
+        return {"code": 8, "gain": 16.5, "gains": {}}
+
+    def measure_gain(code):
+        measured.append(code)
+        return {"gain": 16.0, "tau0_ns": 2.0, "delay_ns": 1.0}
+
+    monkeypatch.setattr(fida_bench, "trim_search", trim_search)
+    monkeypatch.setattr(fida_bench, "measure_gain", measure_gain)
+    assert fida_bench.main() == 0
+    printed = capsys.readouterr().out
+    assert searches == [prior]
+    assert "gain = 16.5000" in printed
+    assert ("gain_code0" in printed) is not prior
+    assert measured == ([] if prior else [0, 15, 8])
