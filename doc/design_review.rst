@@ -36,8 +36,8 @@ results table of the README.
        hold, and the top plates see only the off top switch and the ph5 switches with their
        dummies.
      - transfer bench: the residue read at slot 15.5 through whole conversions carries any
-       droop into the fitted transfer at every corner. model_agreement at fast_hot waits for
-       the model.
+       droop into the fitted transfer at every corner. model_agreement at fast_hot: 2 LSB, at
+       the limit (clean-clone CI run of commit 3fb7f9e).
    * - R3
      - The StrongARM latch with minimum lengths regenerates in weak inversion at slow_cold
        (4 tau near 3.6 ns against 2 ns).
@@ -97,7 +97,10 @@ results table of the README.
      - The noise table mixed reference points and understated the FIDA.
      - minor
      - Table re-referred through the STF, FIDA at twice its formula, model takes .noise.
-     - Waits for the model (sndr_osr8, sndr_osr16).
+     - sndr_osr8 and sndr_osr16 from the model bench, whose noise figures are .noise
+       estimates of the real cells at each corner: 75.4 and 75.9 dB at fast_hot (clean-clone CI run of commit 3fb7f9e); the
+       OSR-16 row misses there on the static transfer's HD3 (R23). The FIDA's estimate is 1.35
+       times the formula, and the comparator's 0.53 mV at fast_hot, both listed.
    * - R13
      - ph5 had no width and ran into the first strobe.
      - minor
@@ -140,8 +143,9 @@ results table of the README.
        bottom plates open next, and the drivers force every half afterwards.
      - transfer bench (static transfer through whole conversions at 17 DC inputs, after a
        warm-up conversion), own rows sampling_hd2 and sampling_hd3 at every corner: HD2 met at
-       every corner, HD3 met at typ and slow_cold, -75.8 dBc at fast_hot. The model's SNDR rows
-       wait for the model.
+       every corner, HD3 -83.6 dBc at typ since the kickback neutralizer, -86.7 at slow_cold,
+       -76.0 dBc at fast_hot (clean-clone CI run of commit 3fb7f9e). The model samples through the cubic of its own static
+       transfer, so its SNDR rows carry it.
    * - R15
      - Top switch and input switches opening on one edge return the input switches'
        injection, and drivers released on the edge that closes the input switches short the
@@ -176,8 +180,9 @@ results table of the README.
      - minor
      - Formula corrected, k measured beside STF and the LSB, and the model's input gain taken
        from the fitted transfer.
-     - transfer bench prints stf, k, lsb_mv and code_gain_per_v at every corner.
-       model_agreement waits for the model.
+     - transfer bench prints stf, k, lsb_mv and code_gain_per_v at every corner. The converter
+       bench's model takes STF, k, the LSB and the offset from its own transfer run:
+       model_agreement 2 LSB at every corner (clean-clone CI run of commit 3fb7f9e).
    * - R19
      - The converter bench at reltol 1e-4 is about 38 minutes a corner, and three corners take
        76 minutes on two cores before anything else.
@@ -185,9 +190,9 @@ results table of the README.
      - The converter runs at the loosest options whose codes equal a tight run's, and CI is held
        to 200 core-minutes with no bench over 30 minutes of CPU.
      - Run time of the benches records every bench's CPU time, from the clean-clone CI run of
-       commit 7f20362: 213 core-minutes, with the converter at 23.9 to 31.5 minutes a corner.
-       A clean-clone run held to two cores ended in 5956 s. Over the 200 core-minutes and the
-       30 minutes of a bench at typ, so listed.
+       commit 3fb7f9e on six cores: 212 core-minutes with the model bench and its planted
+       fault, with the converter at 25.1 to 31.4 minutes a corner. Over the 200 core-minutes
+       and the 30 minutes of a bench at typ, so listed.
    * - R20
      - Reset held the top switch, ph1 and ph3 on from power-up, but a gate booster charges
        only while its phase is low, so nothing was cleared and the first conversion at
@@ -206,9 +211,10 @@ results table of the README.
      - major
      - R20's fix, and the comparator bench at the lowest and highest common mode that the
        converter shows.
-     - comparator bench at 0.4753 V and 0.4817 V at every corner, the slower decision
-       judged: 1.42 ns at slow_cold. The converter bench prints cm_min_v and cm_max_v, 0.4753
-       to 0.4817 V over the three corners in the signoff sim runs of 2026-12-21.
+     - comparator bench at 0.4816 V and 0.4858 V at every corner, the slower decision
+       judged: 1.38 ns at slow_cold. The converter bench prints cm_min_v and cm_max_v, 0.4816
+       to 0.4858 V over the three corners with the kickback neutralizer (clean-clone CI run of
+       commit 3fb7f9e).
    * - R22
      - The trim did not reach ss, 1.08 V, 105 C or ff, 1.32 V, -40 C, and a binary bank on a
        fixed Ca could not span the range with a small enough step.
@@ -228,18 +234,20 @@ results table of the README.
      - major
      - Mirrored routing of the two halves, and each ph5 bootstrap circuit beside its switch.
      - Own row ph5_offset (0.5 mV) on the transfer bench: -0.14 to -0.17 mV at the three
-       corners. sampling_hd3 at fast_hot is still -76.6 dBc, set by the wiring inside the
-       bootstrap cell. Listed.
+       corners. sampling_hd3 at fast_hot is still -76.0 dBc, set by the wiring inside the
+       bootstrap cell, and with it the model's SNDR at OSR 16 misses at fast_hot (75.9 dB).
+       Listed.
    * - R24
      - The whole converter did not run on the kit's models: Newton diverged on the
        controller's kit cells, whose compiled PSP model has no voltage limiting.
      - blocking
      - The converter bench runs the controller's gate netlist in Icarus through d_cosim, with
        its output buffers, the gates on CMPP and CMPN and the first clock cell on transistors.
-     - convert bench on the kit's own models: runs through at the three corners, at
-       slow_cold after a stop at 801 ns at reltol 1e-4 through its fallback run at 8e-5. Its
+     - convert bench on the kit's own models: runs through at the three corners, slow_cold at
+       reltol 8e-5 because every run at 1e-4 stopped there. With the comparator's kickback
+       neutralizer every residue is within 0.51 LSB and start-up is 0 at every corner. Its
        options do not pass the convergence test (a decision flips in the ninth conversion at
-       reltol 5e-5), and its CPU time is about 23 to 31 minutes a corner. Listed.
+       reltol 5e-5), and its CPU time is about 25 to 31 minutes a corner. Listed.
    * - R25
      - The power figures disagreed: the controller alone drew 69.2 uW while the whole
        converter on diagnostic models drew 95.4 uW.

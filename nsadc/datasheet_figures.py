@@ -63,9 +63,9 @@ def spectrum_figure(parameters: dict, folder: Path, label: str, path: Path):
     found = {osr: sndr.sndr(codes, osr)["sndr_db"] for osr in sndr.BANDS_HZ}
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     axis.semilogx(frequency[1:], 10 * np.log10(power[1:] / reference + 1e-30), linewidth=0.6)
-    for osr, edge in sndr.BANDS_HZ.items():
+    for row, (osr, edge) in enumerate(sndr.BANDS_HZ.items()):
         axis.axvline(edge, color="gray", linestyle="--", linewidth=0.8)
-        axis.text(edge, -20, f" OSR {osr}: {found[osr]:.1f} dB", fontsize=8)
+        axis.text(edge, -25 - 15 * row, f"SNDR at OSR {osr}: {found[osr]:.1f} dB ", fontsize=8, ha="right")
     axis.set_ylim(-160, 5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dBFS (Hann, 8192 points)")

@@ -26,63 +26,86 @@ DOUT rises with INP − INN.
 ## Results
 
 Figures from the clean-clone CI run of 2026-12-21 (`bash .ci/run` in a fresh clone of commit
-7f20362 with an empty HOME, held to six cores with taskset; 3054 s), except where another run is
-named.
+3fb7f9e with an empty HOME, held to six cores with taskset), except where another run is named.
 In that run signoff/fida.toml and signoff/fir_network.toml ended SIGNOFF PASS, with the planted
 Cd and Cres1 faults caught, and signoff/nsadc.toml ended SIGNOFF OPEN: everything that failed is
-on the pending list. The FIDA and the FIR network are simulated from their extracted layouts
-(capacitance only), every other leaf from its schematic with estimated wire loads. Worst corner
-unless a corner is named.
+on the pending list, and its planted faults (FIDA outputs swapped, ph5 overlapping sampling)
+were caught. The FIDA and the FIR network are simulated from their extracted layouts
+(capacitance only), every other leaf from its schematic with estimated wire loads. The SNDR rows
+come from the real-number model, whose noise figures are .noise estimates. Worst corner unless
+a corner is named.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| FIDA gain after trim (extracted FIDA and FIR network) | 14.5 to 17.5 | 16.81 (typ, code 8), 17.27 (slow_cold, code 11), 16.52 (fast_hot, code 10) | met |
-| FIDA gain after trim, drawn blocks alone (signoff/fida.toml) | 14.5 to 17.5 | 16.82 (typ), 17.21 (slow_cold), 16.56 (fast_hot) | met |
-| FIDA gain after trim, 8 mismatch samples at typ | 14.5 to 17.5 | 16.78 to 16.81 | met |
-| FIDA gain after trim, 2 samples each at slow_cold and fast_hot (own row) | 14.5 to 17.5 | 16.51 to 17.30 | met |
-| G·β1 after trim | 1.852 to 2.046 | 1.962 (fast_hot) to 1.983 (slow_cold) | met |
-| G·β2γ after trim | 0.95 to 1.05 | 0.982 (fast_hot) to 1.002 (slow_cold) | met |
-| G·β2γ after trim, drawn blocks alone (signoff/fir_network.toml) | 0.95 to 1.05 | 0.986 (fast_hot) to 1.000 (slow_cold) | met |
-| G·β1 and G·β2γ, 8 mismatch samples at typ | as above | 1.961 to 1.966, 0.988 to 0.990 | met |
-| G·β1 and G·β2γ, 2 samples each at slow_cold and fast_hot (own rows) | as above | 1.960 to 1.985, 0.982 to 1.004 | met |
-| FIDA gain with one code (8) at every corner (stretch) | 12 to 20 | 15.22 (slow_cold) to 16.66 (typ) | met |
-| comparator decision at 1 mV, top plates at 0.4753 V and 0.4817 V | 2 ns | 1.42 ns at slow_cold and 0.4753 V (1.37 at 0.4817 V; 0.80 typ, 0.60 fast_hot) | met |
-| even part of the top-node capacitance over VCM ± 0.35 V (own row) | 9 fF | 0.065 fF (fast_hot) | met |
-| controller bench and reset test (Icarus, RTL and gate level) | 0 | 0 failures, 0 unknown outputs | met |
-| static transfer through whole conversions, HD2 at -1 dBFS (own row) | -85 dBc | -111.9 (typ), -128.9 (slow_cold), -124.0 (fast_hot) | met |
-| static transfer through whole conversions, HD3 at -1 dBFS (own row) | -85 dBc | -91.7 (typ), -100.8 (slow_cold), -76.6 (fast_hot) | not met at fast_hot |
-| top-plate offset after ph5 with zero input (own row) | ±0.5 mV | -0.151 (typ), -0.138 (slow_cold), -0.168 mV (fast_hot) | met |
-| whole converter on the kit's models: track error at typ | 1 LSB | 0.68 LSB (0.74 slow_cold, 0.72 fast_hot) | met |
-| the same: largest residue | 1 LSB | 0.929 (typ), 0.495 (slow_cold), 1.068 (fast_hot) | not met at fast_hot |
-| the same: start-up | 2 conversions | 0 (typ), 0 (slow_cold), 10 (fast_hot, never settled) | not met at fast_hot |
-| the same: loop equation (own row) | 0.2 LSB | 0.71 (typ), 0.79 (slow_cold), 0.72 (fast_hot) | not met |
-| the same: FIR and top plates before the first counted ph5 (own row) | 1 mV | top plates within 0.04 mV; Cd +19.2 mV, Cres1 -3.5 mV, Cres2 -2.4 mV at typ (Cd +18.6 mV at slow_cold, +16.1 mV at fast_hot; each P and N node within 0.22 mV of the other) | not met |
-| the same: power at typ | 160 uW | 96.5 uW: analog core 25.3, boundary cells 6.9, controller's kit cells 64.4 (own run) | met |
-| model agreement, SNDR at OSR 8 and 16, controller flow rows | | not built yet | open |
+| FIDA gain after trim (extracted FIDA and FIR network) | 14.5 to 17.5 | 16.82 (typ, code 8), 17.27 (slow_cold, code 11), 16.52 (fast_hot, code 10) | met |
+| FIDA gain after trim, 8 mismatch samples at typ | 14.5 to 17.5 | 16.80 to 16.82 | met |
+| FIDA gain after trim, 2 samples each at slow_cold and fast_hot (own row) | 14.5 to 17.5 | 16.52 to 17.29 | met |
+| G·β1 after trim | 1.852 to 2.046 | 1.954 (fast_hot) to 1.977 (slow_cold) | met |
+| G·β2γ after trim | 0.95 to 1.05 | 0.978 (fast_hot) to 0.999 (slow_cold) | met |
+| G·β1 and G·β2γ, 8 mismatch samples at typ | as above | 1.956 to 1.961, 0.985 to 0.986 | met |
+| G·β1 and G·β2γ, 2 samples each at slow_cold and fast_hot (own rows) | as above | 1.952 to 1.979, 0.977 to 1.000 | met |
+| FIDA gain with one code (8) at every corner (stretch) | 12 to 20 | 15.22 (slow_cold) to 16.67 (typ) | met |
+| drawn blocks alone (signoff/fida.toml, signoff/fir_network.toml) | as above | FIDA gain and G·β2γ within their limits at every corner | met |
+| comparator decision at 1 mV, top plates at 0.4816 V and 0.4858 V | 2 ns | 1.38 ns at slow_cold (0.79 typ, 0.59 fast_hot) | met |
+| even part of the top-node capacitance over VCM ± 0.35 V (own row) | 9 fF | 4.81 fF (typ) | met |
+| static transfer through whole conversions, HD2 at -1 dBFS (own row) | -85 dBc | -112.3 (typ), -112.4 (slow_cold), -119.4 (fast_hot) | met |
+| static transfer through whole conversions, HD3 at -1 dBFS (own row) | -85 dBc | -83.6 (typ), -86.7 (slow_cold), -76.0 (fast_hot) | not met at typ and fast_hot |
+| top-plate offset after ph5 with zero input (own row) | ±0.5 mV | -0.149 (typ), -0.137 (slow_cold), -0.166 mV (fast_hot) | met |
+| whole converter on the kit's models: track error at typ | 1 LSB | 0.66 LSB | met |
+| the same: largest residue | 1 LSB | 0.494 (typ), 0.505 (slow_cold), 0.418 (fast_hot) | met |
+| the same: start-up | 2 conversions | 0 at every corner | met |
+| the same: loop equation (own row) | 0.2 LSB | 0.83 (typ), 0.92 (slow_cold), 0.79 (fast_hot) | not met |
+| the same: FIR and top plates before the first counted ph5 (own row) | 1 mV | Cd +19.3 mV (typ), +18.6 mV (slow_cold), +16.2 mV (fast_hot); top plates within 0.2 mV | not met |
+| the same: power at typ | 160 uW | 97.9 uW, of which the controller's kit cells about 64 uW (own run) | met |
+| model agreement: 8 codes after start-up against the model | 2 LSB | 2 at every corner | met |
+| SNDR at OSR 8, -1 dBFS (model) | 72 dB | 80.78 (typ), 82.90 (slow_cold), 75.40 dB (fast_hot) | met |
+| SNDR at OSR 16, -1 dBFS (model) | 78 dB | 82.19 (typ), 84.75 (slow_cold), 75.88 dB (fast_hot) | not met at fast_hot |
+| SNDR at OSR 8 with 0.5 % CDAC unit mismatch, worst of five seeds (model, stretch) | 76 dB | 68.86 (typ), 68.62 (slow_cold), 70.39 dB (fast_hot); the five seeds spread over 68.6 to 83.1 dB | not met |
+| controller bench around the model, and reset test (Icarus, RTL and gate level) | 0 | 0 failures, 0 unknown outputs | met |
+| controller through the stock OpenROAD flow: worst setup or hold slack, 5 % derate | 0 ns | 0.433 ns (slow), 0.182 ns (fast) | met |
+| the same: violations left after detailed routing | 0 | 0 | met |
 
-The converter bench runs the controller's gate netlist in Icarus inside ngspice and keeps
-its boundary cells on transistors (Design notes, Converter bench); every analog leaf is on the
-kit's own model cards. At slow_cold its run at reltol 1e-4 stops with 'timestep too small' 1.2 ns
-into a comparator strobe (its first cause is not traced; the saved comparator nodes show nothing
-out of place), so the bench runs that corner again at reltol 8e-5 and prints the stop. Its options do not pass the
-convergence test yet (a decision flips in the ninth conversion at halved tolerances), so its
-figures are listed with that reason. Every residue at typ and fast_hot leans negative by 0.2 to
-1.1 LSB, which sets the misses at fast_hot. The top plates' common mode at the strobes is 0.4753
-to 0.4817 V over the three corners.
+The converter bench runs the controller's gate netlist in Icarus inside ngspice and keeps its
+boundary cells on transistors (Design notes, Converter bench); every analog leaf is on the kit's
+own model cards. The comparator's kickback, which had made the residues lean with the input,
+is cancelled by dummy input devices on its clock and on a delayed copy (Design notes,
+Comparator), so every residue now stays within 0.51 LSB. The dummies' gates sit near threshold
+on the top plates and raised HD3 of the static transfer at typ from -91.7 to -83.6 dBc, which is
+listed. At slow_cold the converter runs at reltol 8e-5, because every run at 1e-4 stopped with
+'timestep too small'. Its options do not pass the convergence test yet (a decision flips in the
+ninth conversion at halved tolerances), so its figures are listed with that reason.
+
+The model bench takes its parameters at each corner from its own block simulations: the trim
+search with G, G·β1 and G·β2γ, the input transfer (STF, k, LSB), the static transfer through
+five whole conversions (a cubic fit), the comparator's offset, and .noise estimates of the top
+plates, the ph5 disconnect, Cres1, Cres2, Cd, the FIDA and the comparator. The real-number model
+(model/nsadc_model.sv, in Icarus) then converts 64 + 8192 samples of a -1 dBFS tone at
+17395.01953125 Hz, and nsadc/sndr.py takes a Hann-windowed FFT without DC. At fast_hot the
+OSR-16 row misses because of the static transfer's third harmonic, the cause of the
+sampling_hd3 miss. The converter bench holds the model to the transistors: from the state that
+the two residues before them left, its eight codes after start-up are within 2 LSB of the
+transistors' at every corner, exactly at the limit.
+
+The controller also goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+ihp-sg13g2) from its RTL to a routed layout with filler cells and metal fill, by flow/run.sh
+(`make flow`, and the command bench flow). The flow synthesises the RTL itself, so the three
+clock gates are the kit's sg13g2_lgcp_1, and it repairs the slow and the fast corner together.
+The constraints in flow/sar_controller.sdc carry a 5 % derate. They take the comparator's
+decision 2 ns after the strobe reaches cmpclk, give the DAC controls 5 ns before the next strobe
+and every phase line a quarter slot, and bound the release of RST_N to half a slot. After
+routing, the script times the final layout with one Liberty corner loaded at a time, on the
+flow's own extraction.
 
 The two drawn blocks pass the kit's DRC and LVS in their own configurations. The FIDA reservoir
-spans 33 to 143 units through a static decoder of kit cells and is drawn as 18 MIM plates, one
-for each run of a net in its array, because 143 separate units made every transient bench
-several times slower (Design notes, Simulation time of the block benches). The trim reaches
-every corner between the locked ones that make crossed ran (Corners between the locked ones),
-where only HD3 at two fast, hot crossings misses. The FIR array's switching lines are routed
-in mirrored order for the two halves, which keeps the offset after ph5 under 0.2 mV. HD3 at
-fast_hot is still set by the wiring inside the ph5 bootstrap cells.
+spans 33 to 143 units through a static decoder of kit cells and is drawn as 18 MIM plates. The
+trim reaches every corner between the locked ones that make crossed ran (Corners between the
+locked ones), where only HD3 at two fast, hot crossings misses. The datasheet (doc/datasheet.rst)
+carries the figures with their sources and the main curves.
 
 Everything not met is in `signoff/pending` with its reason, and CI prints it. The simulator
-options of the coefficients, fida and transfer benches were chosen by the convergence runs
-recorded in Convergence of the precision benches; the converter's are not (see the pending
-list).
+options of the coefficients, fida, transfer and model benches were chosen by the convergence
+runs recorded in Convergence of the precision benches (the model's SNDR moves by 0.26 dB at
+half the tolerances, against 7.2 dB allowed); the converter's are not (see the pending list).
 
 ## Set-up and use
 
@@ -95,20 +118,20 @@ make test             # the tests alone (installs the Python packages, builds ne
 ```
 
 `.ci/run` installs what it uses (Debian packages that are missing, and the Python packages of
-requirements.txt), then runs `make test` and `signoff run` on the three configurations side by
-side (signoff/nsadc.toml for the whole converter, signoff/fida.toml and signoff/fir_network.toml
-for the two drawn blocks), and prints `signoff/pending`. Its CPU time is in Run time of the
-benches: 213 core-minutes, over the plan's 200 (see the pending list). A clean-clone run held to
-two cores with taskset (commit fe4be5e, which runs the same simulations) ended in 5956 s, inside
-CI's two hours. While designing, one bench at one corner runs as
-`signoff sim signoff/nsadc.toml BENCH --corner typ`.
+requirements.txt), checks for the tools and for OpenROAD-flow-scripts in `$FLOW_HOME`
+(default /opt/orfs/flow), then runs `make test` and `signoff run` on the three configurations
+side by side (signoff/nsadc.toml for the whole converter, signoff/fida.toml and
+signoff/fir_network.toml for the two drawn blocks), and prints `signoff/pending`. Its CPU time
+is in Run time of the benches, over the plan's 200 core-minutes (see the pending list). While
+designing, one bench at one corner runs as `signoff sim signoff/nsadc.toml BENCH --corner typ`.
 
 Recorded runs that CI does not repeat: `make convergence` (simulator options of the precision
 benches, recorded in Convergence of the precision benches), `make crossed` (the block benches
-at skewed and crossed corners of process, supply, temperature and passives, recorded in Corners
-between the locked ones; `python3 -m nsadc.crossed OUT 4 coefficients` reruns one bench and
-reads the others back), `make headroom` (the threshold table) and `make figures` (the layout
-pictures).
+at skewed and crossed corners, recorded in Corners between the locked ones), `make linearity`
+(the model's static linearity from a slow ramp, recorded in Static linearity of the model),
+`make datasheet-figures` (the datasheet's curves from a sign-off run folder and its label),
+`make flow` (the controller through the stock flow into build/flow), `make headroom` (the
+threshold table) and `make figures` (the layout pictures).
 
 signoff is a tool this project needs: it is the sign-off, and it is installed on the machine,
 not in this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -122,12 +145,14 @@ not in this repository. Its last line is the verdict, and only `SIGNOFF PASS` is
 | `layout/` | Magic Tcl scripts of the drawn fida and fir_network, and the picture script |
 | `spice/nsadc.spice` | hand-written analog core (`nsadc_core`) and top level (`nsadc`) |
 | `rtl/` | the controller (slot sequencer, clearing pass, SAR register, phases and clock gates) and the FIDA's trim decoder |
+| `model/` | the real-number SystemVerilog model of the converter (analog core, behavioural sequencer, top for long records) |
+| `flow/` | OpenROAD flow set-up of the controller: configuration, constraints, hooks, run script and timing read-out |
 | `synth/` | Yosys scripts and the writer of the SPICE netlists of the controller and the decoder |
-| `benches/` | comparator and top-node C-V decks, threshold deck, controller testbench, design decks, crossed-corner configuration |
-| `nsadc/` | bench commands and measurement code (trim, coefficients, block bench, static transfer, converter and its co-simulated controller, convergence, crossed corners, run times) |
+| `benches/` | comparator and top-node C-V decks, threshold deck, controller testbench around the model, design decks, crossed-corner configuration |
+| `nsadc/` | bench commands and measurement code (trim, coefficients, block bench, static transfer, converter and its co-simulated controller, model bench, noise estimates, model runner, SNDR, linearity, flow bench, convergence, crossed corners, run times, datasheet figures) |
 | `signoff/` | configurations, the locked limits (an unchanged copy) and the pending list |
 | `tests/` | unit tests of the measurement code and the controller, and the planted faults |
-| `doc/` | datasheet, threshold table, design review, design notes, convergence record, CPU times |
+| `doc/` | datasheet and its figures, threshold table, design review, design notes, convergence record, model linearity, CPU times |
 
 The threshold table, the CDAC schematic, the controller and decoder netlists, the layouts and
 their pictures are generated: `make headroom`, `python3 xschem/make_cdac.py`, `make controller`,
