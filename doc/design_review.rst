@@ -172,8 +172,12 @@ results table of the README.
      - major
      - 17 DC inputs, the transfer bench at reltol 1e-5 and vntol 1 uV, and a run at reltol
        3e-6 that must move the fitted cubic by under 15 uV.
-     - transfer bench at reltol 1e-5 (figure cubic_uv). The convergence runs are recorded in
-       Convergence of the precision benches (make convergence).
+     - transfer bench (figure cubic_uv), now at reltol 1e-4 and vntol 1 uV, which its
+       convergence runs allow: with the kickback neutralizer the fitted cubic reads 57.2 uV
+       and moves by 2.9 uV at half of both; before it, 25.1 uV, moving by 3.3 uV at half and
+       2.9 uV at 0.3 of both, and an earlier run at reltol 3e-6 of the same day read 22.8 uV.
+       The runs are recorded in Convergence of the precision benches (make convergence); the
+       model bench's pair moves its static HD3 by 0.4 dB.
    * - R18
      - With bottom-plate sampling the code gain is 520 STF/VREF, not the top-plate formula,
        so a model built on the old gain misses model_agreement by about 10 codes at 0.85 FS.

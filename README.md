@@ -122,7 +122,9 @@ requirements.txt), checks for the tools and for OpenROAD-flow-scripts in `$FLOW_
 (default /opt/orfs/flow), then runs `make test` and `signoff run` on the three configurations
 side by side (signoff/nsadc.toml for the whole converter, signoff/fida.toml and
 signoff/fir_network.toml for the two drawn blocks), and prints `signoff/pending`. Its CPU time
-is in Run time of the benches, over the plan's 200 core-minutes (see the pending list). While
+is in Run time of the benches: 212 core-minutes, over the plan's 200 (see the pending list).
+The clean-clone run of commit 3fb7f9e took 2536 s on six cores, and the same commit held to two
+cores with taskset took 6879 s, inside CI's two hours but with under six minutes to spare. While
 designing, one bench at one corner runs as `signoff sim signoff/nsadc.toml BENCH --corner typ`.
 
 Recorded runs that CI does not repeat: `make convergence` (simulator options of the precision
