@@ -454,8 +454,8 @@ Simulation time of the block benches
   allows, and HD3 moves from -91.7 dBc (reltol 1e-5) to -90.8 dBc. The bench now runs at
   1e-4, in 8.3 minutes of CPU at typ instead of 13 to 15 (convergence runs of 2026-12-21,
   made just before the comparator's kickback neutralizer went in). With the neutralizer the
-  cubic reads 57.2 uV at typ and moves by 2.9 uV at half of both tolerances (convergence
-  runs of 2026-12-21).
+  cubic reads 57.2 uV at typ and moves by 2.9 uV at half and at 0.3 of both tolerances
+  (convergence runs of 2026-12-21).
 - The model bench and the model's planted fault added about 60 core-minutes to CI (model bench
   8 to 11 minutes of CPU a corner in the CI trial run of 2026-12-21, half of it the static
   transfer through seven whole conversions), and a CI run on eight cores took 255

@@ -174,7 +174,7 @@ results table of the README.
        3e-6 that must move the fitted cubic by under 15 uV.
      - transfer bench (figure cubic_uv), now at reltol 1e-4 and vntol 1 uV, which its
        convergence runs allow: with the kickback neutralizer the fitted cubic reads 57.2 uV
-       and moves by 2.9 uV at half of both; before it, 25.1 uV, moving by 3.3 uV at half and
+       and moves by 2.9 uV at half and at 0.3 of both; before it, 25.1 uV, moving by 3.3 uV at half and
        2.9 uV at 0.3 of both, and an earlier run at reltol 3e-6 of the same day read 22.8 uV.
        The runs are recorded in Convergence of the precision benches (make convergence); the
        model bench's pair moves its static HD3 by 0.4 dB.
