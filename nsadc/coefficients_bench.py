@@ -193,9 +193,7 @@ def stimulus(levels, code: int, skip=None, step=(), decisions=None) -> str:
         "xln cmpn_load cmpn vdd 0 sg13g2_inv_1",
         "",
         "* SUPPLIES",
-        f"vvdd vdd_src 0 {vdd}", "rvdd vdd_src vdd 2",
-        f"vvref vref_src 0 {vref}", "rvref vref_src vref 20",
-        f"vvcm vcm_src 0 {VCM}", "rvcm vcm_src vcm 20",
+        *supply_lines(vdd, vref),
         "",
         "* INPUTS",
         f"vinp inp_src 0 {_input_pwl(levels, '+')}", "rinp inp_src inp 1k",
@@ -215,6 +213,13 @@ def stimulus(levels, code: int, skip=None, step=(), decisions=None) -> str:
         ".ic " + " ".join(f"v({node})={VCM}" for node in FIDA_GATES),
     ]
     return "\n".join(lines)
+
+
+def supply_lines(vdd: float, vref: float) -> list:
+    """VDD, VREF and VCM through the source impedances of the benches."""
+    return [f"vvdd vdd_src 0 {vdd}", "rvdd vdd_src vdd 2",
+            f"vvref vref_src 0 {vref}", "rvref vref_src vref 20",
+            f"vvcm vcm_src 0 {VCM}", "rvcm vcm_src vcm 20"]
 
 
 def deck(title: str, body: str, control: str, options=None) -> str:

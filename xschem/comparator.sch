@@ -227,6 +227,7 @@ C {devices/lab_pin.sym} 680 820 0 0 {name=l118 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 720 850 0 1 {name=l119 sig_type=std_logic lab=clkd}
 C {devices/lab_pin.sym} 720 820 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {matches M26} 770 800 0 0 0.15 0.15 {}
+T {small inverters: their delay alone sets how far the second dummy pair lags CMPCLK} 1100 560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 640 0 0 {name=M28
 l=0.13u
 w=1u
